@@ -25,6 +25,14 @@ rsource source vin 50
 
 xdut vin vout sample vdd 0 bootstrap_switch
 
+* the other side's switch on the same sample buffer, as in the converter,
+* with the complementary input and its own array
+bsource_n source_n 0 v = 1.2 - v(source)
+rsource_n source_n vin_n 50
+xother vin_n vout_n sample vdd 0 bootstrap_switch
+xload_n vout_n bottom sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
+cparasitic_n vout_n 0 20f
+
 * top-plate load: 511 units of array and its wiring
 xload1 vout bottom sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15
 xload2 vout bottom sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15

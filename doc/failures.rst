@@ -39,6 +39,18 @@ Boost capacitor's bottom plate pulled below vss
 Discharge cascode over vdd
    The discharge node fell before the gate, putting 1.13 to 1.16 vdd across the cascode at ss with vin at 1.2 V. The hold phase now rises about 0.3 ns after the bottom plate's, so the bottom plate pulls the gate down by vin first, the cascode is 6 um wide, and a PMOS clamp holds the discharge node at vdd while sampling.
 
+Channel stress over vdd on the switch's control edges
+   switch_channel_stress read 1.045 to 1.061 of vdd in the first cut. The largest pair was hold against vss at ss: sample's rising edge lifted hold 0.1 V above vdd through the gate-drain overlap of its inverter, whose 0.5 um pull-up was too weak to hold the node. Three attempts are recorded, each from ``signoff sim`` of the switch bench on the schematic at tt, ss and ff.
+
+   1. First cut: 1.054, 1.061 and 1.046.
+   2. The bench loaded the sample buffer with one switch, where the converter's buffer drives both. With the other side's switch and array added to the bench, the kit buffer's own overshoot on sample fell from 86 mV to 53 mV, and the figure to 1.049, 1.057 and 1.043. The bench keeps the second switch.
+   3. The hold inverter's pull-up was shortened from 0.5 um to 0.25 um, which brought the hold overshoot to about 45 mV with gate stress, Ron and droop held: 1.028, 1.033 and 1.035. A 0.15 um pull-up raised the figure to 1.079 at ss, because hold then leads the discharge node again. A MOS capacitor on hold cut its overshoot further but upset the switch's timing (with the 8 um switch, droop five times larger at 1 um2 of gate, and a hold that no longer held at 4 um2), so it was not kept.
+
+   What remains is the kit buffer's own overshoot on sample (about 55 mV past either rail at ss) at the gates of the input devices, and the same effect on every node that a device holds through a finite on-resistance: a fast edge couples through the gate-drain overlap by about Cgd dV/dt Ron. A slower edge makes that smaller but never zero, so a device whose gate swings from rail to rail always reads slightly over 1.0 of vdd. The row stays pending with its best figure, 1.035 of vdd at ff.
+
+Sampling switch over 150 ohm when hot
+   At the ss and 125 C crossing the 8 um switch read 231 ohm at vin = 1.2 V, and 161 ohm at ff with 1.71 V and 125 C. The switch was widened to 13 um, which reads 134 and 111 ohm there and 79 ohm at ss and -40 C.
+
 Switch bench stalled at the first pulse period
    ngspice stopped with a time step too small at the first edge. The bench caps the step at 100 ps.
 

@@ -3,9 +3,11 @@
 .subckt bootstrap_switch vin vout sample vdd vss
 
 * hold phase
-* weak pull-up: hold rises about 0.3 ns after sample falls, after the bottom
-* plate has started down, so the gate never leads the discharge node by more than vdd
-xinvp hold sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak pull-up: hold rises after the bottom plate has started down, so the gate
+* never leads the discharge node by more than vdd. l = 0.25 um rather than 0.5:
+* the weaker device let sample's rising edge lift hold 0.1 v over vdd through
+* the pair's gate-drain overlap
+xinvp hold sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum pull-down: hold falls within 0.1 ns of sample rising
 xinvn hold sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -20,8 +22,9 @@ xlaten bottom_hold sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 xdelay vss bottom_hold vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sampling switch
-* 8 um: ron 131 ohm at ss, vin 1.2 v; drain (small side) on the top plate
-xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 13 um: ron at vin 1.2 v under 150 ohm at ss up to 125 c, where 8 um gave
+* 231 ohm; drain (small side) on the top plate
+xmain vout gate vin vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 
 * boost capacitor and precharge
 * 14 x 14 um, about 420 ff: gate ends about 0.89 vdd above vin
