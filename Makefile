@@ -1,12 +1,14 @@
 PYTHON ?= python3
+# the Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY = build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SIGNOFF = signoff
 CONFIG = signoff/firma.toml
 
-.PHONY: all rtl array gates ramp test pytest signoff clean
+.PHONY: all rtl array gates layout png weights ramp test pytest signoff clean
 
-all: rtl gates
+all: rtl gates layout
 
 rtl: build/sar_ctrl.vvp
 
@@ -18,6 +20,23 @@ array: spice/cap_array.spice
 
 spice/cap_array.spice: scripts/cap_array.py
 	$(PYTHON) scripts/cap_array.py > $@
+
+# capacitor array from the kit's MIM generator; Magic writes the GDS that sign-off reads
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "^cap_array written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+png: doc/cap_array.png
+
+doc/cap_array.png: layout scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cap_array.gds $@
+
+# bit weights and top-plate parasitic of the extracted array
+weights: layout
+	$(SIGNOFF) extract signoff/cap_array.toml cap_array
+	$(PYTHON) -m firma.array_weights build/extracted/cap_array.spice --layout build/layout/cap_array.mag
 
 # controller on kit cells at transistor level, for the power bench; no clock tree yet
 gates: build/sar_ctrl_gates.spice

@@ -7,11 +7,6 @@ BITS = 9
 UNIT_W = 2
 UNIT_L = 2
 
-# estimated wire loads until the array is drawn, in fF
-TOP_WIRE_FF = 120
-STRAP_PER_UNIT_FF = 0.5
-STRAP_ROUTE_FF = 10
-
 
 def side_lines(side):
     top = f"top_{side}"
@@ -24,23 +19,6 @@ def side_lines(side):
                 f"sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}"
             )
         lines.append("")
-    return lines
-
-
-def wire_lines():
-    lines = ["* estimated wire loads"]
-    for side in ("p", "n"):
-        lines.append(
-            f"cw_top_{side} top_{side} vss {TOP_WIRE_FF}f "
-            f"$ met4 mesh, 1.9 mm at 0.3 um, about 0.06 fF/um over met3 and field"
-        )
-    for side in ("p", "n"):
-        for bit in reversed(range(BITS)):
-            load = 2 ** bit * STRAP_PER_UNIT_FF + STRAP_ROUTE_FF
-            lines.append(
-                f"cw_bot_{side}{bit} bot_{side}{bit} vss {load:g}f "
-                f"$ met3 plate fringe 0.5 fF a unit, 100 um met2 route to the driver"
-            )
     return lines
 
 
@@ -57,8 +35,7 @@ def netlist():
     ]
     for side in ("p", "n"):
         lines += side_lines(side)
-    lines += wire_lines()
-    lines += ["", ".ends cap_array"]
+    lines.append(".ends cap_array")
     return "\n".join(lines) + "\n"
 
 
