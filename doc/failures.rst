@@ -74,3 +74,18 @@ Overlap current read zero
 
 Sub-circuit parameters refused
    A .param inside a sub-circuit fails under ngspice's hsa compatibility mode, which the sign-off runs use. Widths are written as expressions on each instance through width-parameterised switch sub-circuits.
+
+Capacitor array layout
+----------------------
+
+Bit weights set by the tracks beside each unit
+   The first drawing strapped the bottom plates on met2 tracks that ran the length of each row. The fringe of every top-plate square reached the tracks left open in the gap beside it, and in the two centre rows that gap holds five bits' tracks where every other row holds one. The extraction gave bit 4 a weight of 15.947 and bit 8 one of 256.044 units. Each unit now has a met2 tile of its own under its plate and over the gap beside its square, and the row tracks run in met1 beneath the tiles, which brought every bit within 0.013 units of its ideal weight.
+
+Spare unit left floating
+   The vss collector was drawn 0.26 um wide, under the 0.28 um that Magic's via2 needs, so Magic wrote no cut for the via that joins it to the ring. DRC reads the GDS, where nothing was left to flag, and LVS drops the spare as a shorted dummy, so both passed with the spare, its track and the collector floating. It showed as a net that is no port in the extracted netlist. The collector is now 0.3 um wide, and the weight measurement refuses any netlist with a floating net.
+
+Layout build passed after a script error
+   Magic prints a Tcl error in a batch script and still exits with status 0, so a broken script left the previous GDS in place and the build went on. The build now removes build/layout first and requires the line that the script prints after it has written the GDS.
+
+Array configuration refused with an area row alone
+   Sign-off reports an error for an analog configuration whose binding rows are not measured by a bench, and the area is a figure of the layout. The array got a bench that drives each port of the extracted netlist in ngspice at every corner and prints each bit's weight and the top-plate parasitic, and a row on the largest weight error.
