@@ -6,7 +6,7 @@ LIBERTY = build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SIGNOFF = signoff
 CONFIG = signoff/firma.toml
 
-.PHONY: all rtl array gates layout png weights ramp test pytest signoff clean
+.PHONY: all rtl array gates layout png weights ramp offset crossings duty test pytest signoff clean
 
 all: rtl gates layout
 
@@ -53,13 +53,24 @@ build/sar_ctrl_gates.spice: build/sar_ctrl_gates.v scripts/netlist_spice.py
 
 # whole converter at the typical corner: eight codes and their errors
 ramp: rtl
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --out build/ramp_tt
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples 0 --out build/ramp_tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	$(SIGNOFF) run signoff/cap_array.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# runs outside CI, recorded in the README
+offset:
+	$(SIGNOFF) run studies/comparator_offset.toml
+
+crossings: all
+	$(SIGNOFF) run studies/crossings.toml
+
+duty: all
+	$(SIGNOFF) run studies/duty.toml
 
 test: all pytest signoff
 

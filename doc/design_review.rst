@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, the fix taken into the plan and the test or run that covers it. Nothing was eased to close a finding. The first eight come from the review of the plan, the last three from a second reading of the plan and the specification.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner, and the converter was reviewed again once it ran on transistors at typical. The tables keep each finding with its failing case, the fix taken into the design and the test or run that covers it. Nothing was eased to close a finding.
+
+Review of the plan
+------------------
+
+Findings 1 to 8 come from the review of the plan, 16 to 18 from a second reading of the plan and the specification.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +20,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - 1
      - At ss the controller's selects leave 1.0 to 1.6 ns after the falling edge, so an MSB that just meets its 3 ns row is still 0.7 to 1.2 LSB off at the next decision. A controller co-simulated with no delay hides it.
      - high
-     - The co-simulated outputs are delayed by ctrl_delay (0.8, 1.6 and 0.5 ns at tt, ss and ff). The comparator clock passes a clock gate and five delay cells, so the array has the low half plus about 1.4 ns at ss. The MSB is designed to settle in 2.3 ns.
-     - ramp at every corner with ctrl_delay; settle_msb. Not covered yet: the 48% and 52% duty-cycle ramps (outside CI) and the flow's output constraints, both listed as pending.
+     - The co-simulated outputs are delayed by ctrl_delay (0.8, 1.6 and 0.5 ns at tt, ss and ff). The comparator fires about 1.2 ns after the rising edge at ss (finding 9), so the array has the low half plus that delay. The MSB is designed to settle in 2.3 ns.
+     - ramp at every corner with ctrl_delay; settle_msb; cmp_margin; the ramps at 48% and 52% duty (``make duty``, outside CI, recorded in the README). Not covered yet: the flow's output constraints, listed as pending.
    * - 2
      - The model's gain left out the top-plate capacitance outside the array (comparator, switch, route), so model and transistor codes differ by 1.6 to 2.3 codes at 1.05 V.
      - high
@@ -52,18 +57,68 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - medium
      - Ron is held to 150 ohm at 1.2 V at ss, and the model takes Ron against vin.
      - switch_ron on the switch bench, which also prints Ron at 0 V and 0.6 V. The model's Ron(vin) is not built yet.
-   * - 9
+   * - 16
      - Successive samples that nearly alternate at ff leave the top plate at the old sample while the gate is lifted to vin + vdd, so the switch would see about 2.9 V from gate to drain.
      - high
      - The boost capacitor's bottom plate is raised to vin through a weak device, so the gate rises more slowly than the top plate follows.
      - switch_gate_stress on the switch bench, which alternates full-scale samples in both directions at every corner.
-   * - 10
+   * - 17
      - The model's SNDR leaves out the reference error that the SNDR budget counts, so a reference that settles poorly would still read 58.7 dB.
      - medium
      - The model is to take the vref and vcm response to a switching step from the driver bank with the board network at each corner, and apply it at every comparison.
      - The settle bench prints vref_error_mv and vcm_error_mv. The model is not built yet and is pending.
-   * - 11
+   * - 18
      - The co-simulated controller accepts cmp until the falling edge, whereas the real register needs it a setup and logic budget earlier (3.5 ns after the rising edge at ss).
      - medium
      - The ramp bench delays cmp into the controller by the slow corner's net setup budget of 0.35 ns, at every corner.
      - ramp at every corner. The flow's input constraint on cmp is not built yet and is pending.
+
+Review of the converter at typical
+----------------------------------
+
+The converter was read again once it ran on transistors: every leaf, bench, the controller and the measurement code, with ramps rerun at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The comparator's clock passed the kit's clock gate and five dlygate4sd3_1 cells, whose long hvt PMOS has invalid parameters at ss and -40 C in the combined models. The path read 1.37 ns where the kit's classic models give 2.75 ns and its Liberty about 3.5 ns, so on silicon the decisions at ss could reach the registers after the falling edge. The comparator benches used two such cells, so they timed another path.
+     - high
+     - The delay is a leaf of own regular-vt devices, comparator_clock (the kit's clock gate, then skewed inverters), used by the converter and by both comparator benches. The comparator fires 0.55 to 2.06 ns after the rising edge at ss.
+     - cmp_margin (the ramp's smallest time from a decision to the falling edge less the 0.35 ns setup, at least 0.3 ns at every corner); comparator_delay and comparator_noise through the same leaf; the duty-cycle ramps.
+   * - 10
+     - The ramp's in-run calibration read p = 16.3 units at ss where the settle bench gives 12.3, because charge was injected while the sampling switch could still conduct. The ramp's inputs then sat 0.8% off the intended code centres.
+     - high
+     - The ramp calibrates on the converter's own MSB step in its first conversion, held once the switch is open and again before the next pair moves.
+     - ramp at every corner; the README gives the ramp's p and the settle bench's p at every corner.
+   * - 11
+     - A whole-converter transient took 17 to 25 CPU-minutes and a whole CI run about 230, where CI stops at 120 minutes and may have 2 cores.
+     - high
+     - Looser tolerances and a step limit on the two whole-converter benches, kept only where the top-plate difference at every comparison instant agrees with the reltol = 1e-4 run within 0.1 LSB at tt, ss and ff.
+     - ``make tolerance``; the CPU time that every CI run prints, recorded in the README.
+   * - 12
+     - A model that draws unit mismatch, offset and noise from seeds would fail its agreement with the transistor ramp, which runs without mismatch.
+     - high
+     - The model has an agreement mode with systematic terms only, a product mode with seeded draws and an ideal mode for the controller's bench.
+     - Not built yet: the model and model_agreement are pending.
+   * - 13
+     - The ramp reported gain error against its own measured step, so it read 0%.
+     - medium
+     - Gain error is taken against the nominal 2.4 V full scale (2.344 mV a code) from the endpoint fit, untrimmed.
+     - gain_error_pct of the ramp at every corner, with its tests.
+   * - 14
+     - The plan gave the MIM unit's sigma as 0.22%. The kit's figure is 2.8% over the square root of w l in um2, so 1.4% for a 2 um unit, and the MSB transition's DNL has a sigma of about 0.22 LSB on the differential array.
+     - medium
+     - The plan is corrected. No figure of the project took the old number. The model is to draw 1.4% a unit.
+     - dnl_model (stretch), pending with the model.
+   * - 15
+     - The flow's slow libraries at -40 C are at 1.60 V and 1.76 V, and 1.76 V is faster than the 1.71 V corner. At 1.60 V, register, tree and output buffer take 1.5 to 2.0 ns with the 5% derate, against the 1.6 ns ctrl_delay.
+     - medium
+     - The flow times the 1.60 V library, holds each output to ctrl_delay from clk with no buffer between register and port, and takes cmp at the high half less 0.35 ns.
+     - Not built yet: the flow and its slack rows are pending.
