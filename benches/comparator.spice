@@ -1,20 +1,19 @@
 comparator decision time, clock path and kickback at 1 mV differential input
 
 .include ../spice/comparator.spice
+.include ../spice/comparator_clock.spice
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
 .param period=7.6923e-9 start=1e-9 vdiff=1e-3
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 
-* system clock and its kit buffer
+* system clock and its kit buffer, then each comparator's own clock leaf as in the converter
 vclk clock_source 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 xclkbuf clock_source 0 0 vdd vdd sysclk sky130_fd_sc_hd__clkbuf_4
 
 * comparator at +1 mv
-xgate_pos sysclk vdd 0 0 vdd vdd gclk_pos sky130_fd_sc_hd__dlclkp_1
-xdelay_pos1 gclk_pos 0 0 vdd vdd delay_pos sky130_fd_sc_hd__dlygate4sd3_1
-xdelay_pos2 delay_pos 0 0 vdd vdd clk_pos sky130_fd_sc_hd__dlygate4sd3_1
+xclock_pos sysclk vdd clk_pos vdd 0 comparator_clock
 xarray_pos_p inp_pos vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 xarray_pos_n inn_pos vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 * 1 gohm stands for the open sampling switch, so the top plates float during the run
@@ -27,9 +26,7 @@ xreg_pos_p 0 outp_pos 0 0 vdd vdd regp_pos sky130_fd_sc_hd__dfxtp_1
 xreg_pos_n 0 outn_pos 0 0 vdd vdd regn_pos sky130_fd_sc_hd__dfxtp_1
 
 * comparator at -1 mv
-xgate_neg sysclk vdd 0 0 vdd vdd gclk_neg sky130_fd_sc_hd__dlclkp_1
-xdelay_neg1 gclk_neg 0 0 vdd vdd delay_neg sky130_fd_sc_hd__dlygate4sd3_1
-xdelay_neg2 delay_neg 0 0 vdd vdd clk_neg sky130_fd_sc_hd__dlygate4sd3_1
+xclock_neg sysclk vdd clk_neg vdd 0 comparator_clock
 xarray_neg_p inp_neg vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 xarray_neg_n inn_neg vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 rhold_neg_p inp_neg level_neg_p 1g
@@ -44,13 +41,17 @@ xreg_neg_n 0 outn_neg 0 0 vdd vdd regn_neg sky130_fd_sc_hd__dfxtp_1
 .ic v(outp_pos)=0 v(outn_pos)={vdd} v(outp_neg)={vdd} v(outn_neg)=0
 
 .tran 5p {start+1.05*period}
-.save v(sysclk) v(clk_pos) v(clk_neg) v(outp_pos) v(outn_pos) v(outp_neg) v(outn_neg) v(inp_pos) v(inn_pos) v(inp_neg) v(inn_neg)
+.save v(sysclk) v(clk_pos) v(clk_neg) v(xdut_pos.clkb) v(xdut_neg.clkb) v(outp_pos) v(outn_pos) v(outp_neg) v(outn_neg) v(inp_pos) v(inn_pos) v(inp_neg) v(inn_neg)
 
 * clock path
 .meas tran t_sysclk_s when v(sysclk)={vdd/2} rise=1
 .meas tran t_clk_pos_s when v(clk_pos)={vdd/2} rise=1
 .meas tran t_clk_neg_s when v(clk_neg)={vdd/2} rise=1
 .meas tran clock_path_ns param='(t_clk_pos_s-t_sysclk_s)*1e9'
+* the comparator fires when its tail turns on, as the inverted clock falls through vdd/2
+.meas tran t_fire_pos_s when v(xdut_pos.clkb)={vdd/2} fall=1
+.meas tran t_fire_neg_s when v(xdut_neg.clkb)={vdd/2} fall=1
+.meas tran fire_ns param='(max(t_fire_pos_s,t_fire_neg_s)-t_sysclk_s)*1e9'
 
 * decisions, searched in the first evaluation only, so a wrong decision leaves the measure unfound
 .meas tran t_outp_pos_s when v(outp_pos)={vdd/2} rise=1 from={start} to={start+period/2}

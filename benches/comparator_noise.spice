@@ -1,6 +1,7 @@
 comparator input-referred noise, an estimate from .noise at the integration point
 
 .include ../spice/comparator.spice
+.include ../spice/comparator_clock.spice
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
 .param period=7.6923e-9 start=1e-9
 * 0.1 mv only breaks the symmetry so that the transient decides; the held outputs then show how far
@@ -13,9 +14,7 @@ vcm vcm 0 {vcm}
 * clock path as in the converter
 vclk clock_source 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 xclkbuf clock_source 0 0 vdd vdd sysclk sky130_fd_sc_hd__clkbuf_4
-xgate sysclk vdd 0 0 vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
-xdelay1 gclk 0 0 vdd vdd delay sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2 delay 0 0 vdd vdd clk sky130_fd_sc_hd__dlygate4sd3_1
+xclock sysclk vdd clk vdd 0 comparator_clock
 
 * array-loaded inputs; vin is the noise input in series with the p-side bottom plate
 xarray_p inp bottom_p sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3

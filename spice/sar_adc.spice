@@ -4,6 +4,7 @@
 .include cap_array.spice
 .include driver_bank.spice
 .include comparator.spice
+.include comparator_clock.spice
 
 .subckt sar_adc vinp vinn vref vcm clkin clk sample cmp_en
 + act8 act7 act6 act5 act4 act3 act2 act1 act0
@@ -12,14 +13,9 @@
 * clock buffer
 xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* comparator clock: glitch-free gate, then five delay cells (1.4 ns with the
-* gate at ss) so that the array has the low half plus this delay to settle
-xclkgate clk cmp_en_buf vss vss vdd vdd cmp_gclk sky130_fd_sc_hd__dlclkp_1
-xclkdly1 cmp_gclk vss vss vdd vdd cmp_dly1 sky130_fd_sc_hd__dlygate4sd3_1
-xclkdly2 cmp_dly1 vss vss vdd vdd cmp_dly2 sky130_fd_sc_hd__dlygate4sd3_1
-xclkdly3 cmp_dly2 vss vss vdd vdd cmp_dly3 sky130_fd_sc_hd__dlygate4sd3_1
-xclkdly4 cmp_dly3 vss vss vdd vdd cmp_dly4 sky130_fd_sc_hd__dlygate4sd3_1
-xclkdly5 cmp_dly4 vss vss vdd vdd cmp_clk sky130_fd_sc_hd__dlygate4sd3_1
+* comparator clock, fired about 1.2 ns after clk at ss so that the array has
+* the low half plus this delay to settle
+xcmp_clock clk cmp_en_buf cmp_clk vdd vss comparator_clock
 
 * controller output stage
 xbuf_sample sample vss vss vdd vdd sample_buf sky130_fd_sc_hd__buf_2
