@@ -23,48 +23,35 @@ xadc vinp vinn vref vcm clkin clk sample cmp_en
 + dec8 dec7 dec6 dec5 dec4 dec3 dec2 dec1 dec0 cmp vdd 0 sar_adc
 
 * step calibration in conversion 0
-* After the first sample is taken, equal and opposite charges are put on the top
-* plates and the same charge on 64 kit units. The ratio of the two steps gives
-* (511 + p) before any ramp input is applied, so each input sits at a code
-* centre of this converter's own step.
-.param tf2={tr0 + 2.5*tclk}
-.param thold1={tf2 + ctrl_delay + 0.8n}
-.param tinject={thold1 + 0.1n}
-.param thold2={tinject + 1.2n}
-.param inject_current=400u
-iinject_p 0 xadc.top_p pulse(0 {inject_current} {tinject} 50p 50p 0.45n 1)
-iinject_n xadc.top_n 0 pulse(0 {inject_current} {tinject} 50p 50p 0.45n 1)
-iinject_ref 0 ref_units pulse(0 {inject_current} {tinject} 50p 50p 0.45n 1)
-rref_units ref_units 0 1e12
-xref0 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref1 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref2 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref3 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref4 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref5 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref6 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref7 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref8 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref9 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref10 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref11 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref12 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref13 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref14 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xref15 ref_units 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-.param ref_count=16
-
-* held top-plate difference before and after the charge
+* The top-plate difference is held at R3, after the sampling switch has opened
+* and before the comparator first fires, and again as the comparator's clock
+* starts to rise for D8, when the msb pair has had the longest time to settle.
+* The msb step is 256 vref / (511 + p) with vref at the macro pin.
+* The second hold must fall while the comparator is in reset, as it is in the
+* settle bench. With 0.58 V across its inputs, an evaluating comparator moves
+* the difference by about 1.8 mV (1.6 units of p), and at F4 + ctrl_delay it
+* is still evaluating or just resetting at tt and ff.
+.param thold1={tr0 + 3*tclk}
+.param tarm={tr0 + 4*tclk}
 bdiff diff 0 v = v(xadc.top_p) - v(xadc.top_n)
 bhold1 0 held1 i = (time < {thold1}) * 0.1 * (v(diff) - v(held1))
 chold1 held1 0 1p
 rhold1 held1 0 1e12
-bhold2 0 held2 i = (time < {thold2}) * 0.1 * (v(diff) - v(held2))
+* track until cmp_clk passes 10% of vdd after R4; frozen then latches the hold
+btrack track 0 v = max(time < {tarm}, (v(xadc.cmp_clk) < {0.1*vdd}) * (v(frozen) < 0.5))
+rtrack track 0 1e9
+bfreeze 0 frozen i = (time > {tarm}) * (v(xadc.cmp_clk) > {0.1*vdd}) * (v(frozen) < 1) * 1m
+cfrozen frozen 0 1p
+rfrozen frozen 0 1e12
+bhold2 0 held2 i = v(track) * 0.1 * (v(diff) - v(held2))
 chold2 held2 0 1p
 rhold2 held2 0 1e12
+bhold_ref 0 held_ref i = v(track) * 0.1 * (v(vref) - v(held_ref))
+chold_ref held_ref 0 1p
+rhold_ref held_ref 0 1e12
 
-* converter step in volts from the held values: w = vref * (held2 - held1) / (2 * ref_count * ref_units)
-bstep step 0 v = (time > {thold2 + 0.1n}) ? {vref} * (v(held2) - v(held1)) / (2 * {ref_count} * max(v(ref_units), 1m)) : {vref / 520}
+* converter step from the held values, w = vref / (511 + p) = vref * step / (256 vref_pin)
+bstep step 0 v = (v(frozen) > 0.5) ? {vref} * abs(v(held1) - v(held2)) / (256 * max(v(held_ref), 0.1)) : {vref / 520}
 rstep step 0 1e9
 
 * eight DC inputs at code centres, one for each conversion after the calibration
@@ -129,19 +116,19 @@ rvalid valid 0 1e6
 
 .control
 set num_threads=1
-save clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 held1 held2 ref_units
+save clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 xadc.xcomparator.lp xadc.xcomparator.ln held1 held2 held_ref
 * ngspice -b runs a dot analysis as well as a run command, and the
 * co-simulated controller takes part in one analysis only, so the transient is
 * started here; 917 ns covers the last code at the longest ctrl_delay
 tran 20p 917n
 
 * held values stand still after the calibration
-meas tran ref_v find v(ref_units) at=900n
+meas tran ref_v find v(held_ref) at=900n
 meas tran held1_v find v(held1) at=900n
 meas tran held2_v find v(held2) at=900n
-let p_units = 2 * 16 * ref_v / (held2_v - held1_v) - 511
+let p_units = 256 * ref_v / abs(held1_v - held2_v) - 511
 echo "p_units = $&p_units"
-wrdata ramp_waves.txt clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+wrdata ramp_waves.txt clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 xadc.xcomparator.lp xadc.xcomparator.ln
 .endc
 
 .end

@@ -6,6 +6,8 @@ import numpy as np
 
 UNITS = 511
 CODE_COUNT = 1024
+# differential volts that the 1024 codes span nominally, 2.344 mV a code
+NOMINAL_FULL_SCALE = 2.4
 RAMP_CODES = (66, 193, 320, 447, 576, 703, 830, 957)
 
 
@@ -64,9 +66,9 @@ def offset_lsb(fit):
     return fit.intercept - 511.5
 
 
-def gain_error_pct(fit, step):
-    """Slope of the fitted transfer against 1 / w, in percent."""
-    return (fit.slope * step - 1) * 100
+def gain_error_pct(fit, full_scale=NOMINAL_FULL_SCALE):
+    """Slope of the fitted transfer against 1024 codes over the nominal full scale, in percent, untrimmed."""
+    return (fit.slope * full_scale / CODE_COUNT - 1) * 100
 
 
 def read_waves(path, names):
@@ -127,3 +129,69 @@ def unknown_decisions(time, waves, vdd, strobes, setup, decisions=10):
             if logic_levels([value], vdd)[0] is None:
                 unknown.append((edge, value))
     return unknown
+
+
+def first_crossing(time, signal, level, rising, start, stop):
+    """The first crossing of the level between start and stop, or None."""
+    found = crossings(time, signal, level, rising)
+    found = found[(found >= start) & (found <= stop)]
+    return float(found[0]) if found.size else None
+
+
+def decision_margins(time, waves, vdd, strobes, setup, decisions=10):
+    """Margin of every registered decision against its falling clock edge, less the setup, and the latch delay.
+
+    A comparison runs from the rising edge before its registering falling edge
+    to the next rising edge. Its decision instant is where cmp, after the kit
+    buffer, reaches the level that the controller reads (70% of vdd rising,
+    30% falling). A decision equal to the one before leaves cmp still, so its
+    instant is taken where the StrongARM output that wins (ln sets the NOR
+    latch and raises cmp, lp resets it) rises through vdd/2, plus the longest
+    delay from that crossing to cmp over the decisions that move cmp in the
+    same run."""
+    falls = crossings(time, waves["clk"], 0.5 * vdd, rising=False)
+    rises = crossings(time, waves["clk"], 0.5 * vdd, rising=True)
+    comparisons = []
+    for strobe in strobes:
+        before = falls[falls < strobe]
+        if before.size < decisions:
+            raise MeasurementError(f"fewer than {decisions} falling clock edges before the strobe at {strobe * 1e9:.2f} ns")
+        for edge in before[-decisions:]:
+            earlier = rises[rises < edge]
+            if earlier.size == 0:
+                raise MeasurementError(f"no rising clock edge before the falling edge at {edge * 1e9:.2f} ns")
+            later = rises[rises > edge]
+            start, stop = earlier[-1], later[0] if later.size else time[-1]
+            comparisons.append((edge, start, stop))
+
+    decided = []
+    latch_delays = []
+    for edge, start, stop in comparisons:
+        window = (time >= start) & (time <= stop)
+        peaks = {side: float(np.max(waves[side][window])) for side in ("ln", "lp")}
+        winner = max(peaks, key=peaks.get)
+        if peaks[winner] < 0.5 * vdd:
+            raise MeasurementError(f"no StrongARM output reaches vdd/2 before the falling edge at {edge * 1e9:.2f} ns")
+        strongarm = first_crossing(time, waves[winner], 0.5 * vdd, True, start, stop)
+        if strongarm is None:
+            raise MeasurementError(f"the StrongARM output {winner} is not reset before the falling edge at {edge * 1e9:.2f} ns")
+        target = 1 if winner == "ln" else 0
+        before_level, after_level = logic_levels(np.interp([start, stop], time, waves["cmp"]), vdd)
+        if before_level is None or after_level != target:
+            raise MeasurementError(f"cmp does not follow the decision registered at {edge * 1e9:.2f} ns")
+        if before_level == target:
+            decided.append((edge, strongarm, None))
+            continue
+        level = 0.7 * vdd if target else 0.3 * vdd
+        arrival = first_crossing(time, waves["cmp"], level, bool(target), start, stop)
+        if arrival is None:
+            raise MeasurementError(f"cmp does not cross {level:.2f} V for the decision registered at {edge * 1e9:.2f} ns")
+        latch_delays.append(arrival - strongarm)
+        decided.append((edge, strongarm, arrival))
+
+    if not latch_delays:
+        raise MeasurementError("no decision moves cmp, so the latch delay is unknown")
+    latch = max(latch_delays)
+    margins = [edge - setup - (arrival if arrival is not None else strongarm + latch)
+               for edge, strongarm, arrival in decided]
+    return np.array(margins), latch

@@ -5,10 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-from firma.ramp import (RAMP_CODES, MeasurementError, code_centres, endpoint_fit, gain_error_pct, ideal_codes,
-                        offset_lsb, read_codes, read_waves, step_volts, unknown_decisions)
+import numpy as np
 
-WAVES = ("clk", "cmp", "valid", *(f"data{bit}" for bit in range(9, -1, -1)))
+from firma.ramp import (RAMP_CODES, MeasurementError, code_centres, decision_margins, endpoint_fit, gain_error_pct,
+                        ideal_codes, offset_lsb, read_codes, read_waves, step_volts, unknown_decisions)
+
+WAVES = ("clk", "cmp", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "lp", "ln")
 # the bench delays cmp into the controller by this much
 CMP_SETUP = 0.35e-9
 
@@ -38,11 +40,13 @@ def measure(folder, vdd, vref=1.2):
     if unknown:
         shown = ", ".join(f"{edge * 1e9:.2f} ns ({value:.3f} V)" for edge, value in unknown[:5])
         raise MeasurementError(f"cmp is unknown at {len(unknown)} registering edges: {shown}")
+    margins, latch = decision_margins(time, waves, vdd, strobes, CMP_SETUP)
     inputs = code_centres(RAMP_CODES, step)
     fit = endpoint_fit(inputs, codes)
     ideal = endpoint_fit(inputs, ideal_codes(inputs, step))
     figures = {"max_error_lsb": fit.max_error, "ideal_error_lsb": ideal.max_error, "offset_lsb": offset_lsb(fit),
-               "gain_error_pct": gain_error_pct(fit, step), "step_mv": step * 1e3}
+               "gain_error_pct": gain_error_pct(fit), "step_mv": step * 1e3,
+               "cmp_margin_ns": float(np.min(margins)) * 1e9, "cmp_latch_ns": latch * 1e9}
     figures |= {f"code_{index + 1}": code for index, code in enumerate(codes)}
     return figures
 
