@@ -64,7 +64,7 @@ signoff: all
 
 # runs outside CI, recorded in the README
 offset:
-	$(SIGNOFF) run studies/comparator_offset.toml
+	$(SIGNOFF) sim studies/comparator_offset.toml comparator_offset --corner tt --samples 30 --out build/offset
 
 crossings: all
 	$(SIGNOFF) run studies/crossings.toml
