@@ -10,7 +10,7 @@ Controller counted two cycles on each clock edge
    The clock's bridge into the co-simulated controller had an unknown band between 30% and 70% of vdd, so each edge passed through x and Icarus saw a posedge on 0 to x and again on x to 1. The clock and reset bridges now switch at vdd/2 with no unknown band. Only cmp keeps the band, since an unknown decision must show.
 
 Controller dead after an earlier analysis
-   d_cosim under Icarus takes part in one analysis only. After an .ac or a first .tran, the second analysis ran with the controller's outputs frozen, and a ``reset`` between them hung ngspice. The top-plate parasitic p is therefore measured inside the single transient, by equal and opposite charges put on the top plates after the first sample and the same charge on 16 kit units.
+   d_cosim under Icarus takes part in one analysis only. After an .ac or a first .tran, the second analysis ran with the controller's outputs frozen, and a ``reset`` between them hung ngspice. The top-plate parasitic p is therefore measured inside the single transient, from the converter's own MSB step in the first conversion.
 
 Every converter transient ran twice
    ngspice in batch mode runs a dot .tran line and a ``run`` in the control block both, so the ramp and power decks simulated twice, and the ramp's second transient ran with the controller frozen and overwrote its waveforms. The transient is now started in the control block alone.
@@ -29,6 +29,15 @@ Twenty Newton iterations at every time point
 
 Comparator latch balanced at the operating point
    The NOR latch has no preferred state with both StrongARM outputs reset, so the operating point put both of its outputs at 0.85 V. The converter benches start it from a set state with .ic.
+
+Ramp calibration disturbed by the sampling switch
+   The ramp found p from charge put on the top plates 0.8 ns after ctrl_delay, while the sampling switch could still conduct at ss. It read p = 16.3 units at ss where the settle bench gives 12.3, and the inputs sat 0.8% below the intended code centres. p is now taken from the converter's own MSB step in the first conversion, with no injected charge.
+
+MSB step read while the comparator evaluated
+   The second hold of the calibration was first taken at F4 plus ctrl_delay. At tt and ff the comparator is then still evaluating D8 or just resetting, and with 0.58 V across its inputs it moves the top-plate difference by about 1.8 mV, so the ramp read p = 20.0 units at ff where the settle bench gives 18.5. The hold now closes as the comparator's clock starts to rise for D8, when the comparator is in reset as in the settle bench.
+
+Gain error read against the converter's own step
+   The ramp compared the fitted slope with the step that its calibration measured, so the gain error read 0% at tt and ff. It is now reported untrimmed, against 1024 codes over the nominal 2.4 V.
 
 Sampling switch
 ---------------
@@ -59,6 +68,12 @@ Mid-integration before the tail conducted
 
 Held outputs 8.9 mV apart at ss
    The noise bench's transient used 1 mV of input, so the outputs had already split at mid-integration. It uses 0.1 mV, only to break the symmetry.
+
+Comparator clock timed on invalid delay-cell models
+   The comparator's clock passed the kit's clock gate and five dlygate4sd3_1 cells, whose 0.5 um hvt PMOS has invalid parameters at ss and -40 C in the combined models. The path read 1.37 ns at ss where the classic models give 2.75 ns, and both comparator benches used only two of the cells. The clock now passes the kit's gate and a chain of the project's own regular-vt inverters, which the converter and both benches share.
+
+Clock delay set by the wire estimate
+   The first chain used 0.42 um slow devices, and the 1 fF wire estimates on its nodes added 0.3 ns to 1.1 ns at ss. The slow devices are now 1 um wide and 0.6 um long, so twice the estimate adds 15%.
 
 Measure at the end of the run
    A ``find ... at=`` at the last time point found nothing, which voids the run. The transient is run to 1.05 periods.
