@@ -4,8 +4,9 @@ comparator offset: input at which the decision flips on a slow differential ramp
 .include ../spice/comparator_clock.spice
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
 .param period=7.6923e-9 start=1e-9
-* 0.25 mv a decision from -20 mv to +20 mv, 160 decisions
-.param ramp_from=-20e-3 ramp_to=20e-3 decisions=160
+* 0.5 mv a decision from -40 mv to +40 mv, 160 decisions, so that about
+* five sigma of offset flips inside the ramp
+.param ramp_from=-40e-3 ramp_to=40e-3 decisions=160
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -16,7 +17,7 @@ xclkbuf clock_source 0 0 vdd vdd sysclk sky130_fd_sc_hd__clkbuf_4
 xclock sysclk vdd clk vdd 0 comparator_clock
 
 * array-loaded inputs
-* 100 ohm keeps the inputs within 0.02 mv of the ramp and lets kickback recover
+* 100 ohm keeps the inputs within 0.03 mv of the ramp and lets kickback recover
 * within the low half
 bramp_p level_p 0 v = {vcm} + 0.5 * ({ramp_from} + ({ramp_to} - {ramp_from}) * max(time - {start}, 0) / ({decisions} * {period}))
 bramp_n level_n 0 v = {vcm} - 0.5 * ({ramp_from} + ({ramp_to} - {ramp_from}) * max(time - {start}, 0) / ({decisions} * {period}))
@@ -44,8 +45,14 @@ meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
 * the flip lies between this decision and the one before, so half a step is taken off
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let offset_mv = (vin_fire - 0.125e-3) * 1e3
-echo "offset_mv = $&offset_mv"
+let offset_mv = (vin_fire - 0.25e-3) * 1e3
+
+* a flip at the first decision lies below the ramp, so no figure is printed
+if cycle > 0
+  echo "offset_mv = $&offset_mv"
+else
+  echo "the decision flipped at the first step: the offset lies below the ramp"
+end
 .endc
 
 .end

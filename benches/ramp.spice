@@ -1,6 +1,6 @@
 FIRMA ramp: whole converter with the co-simulated controller, eight DC inputs at code centres
 
-.param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8n
+.param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8n duty=0.5
 .param tclk={1/130e6}
 .param tconv={13*tclk}
 * mid-edge of the first rising clock edge after reset, at the clock source
@@ -15,7 +15,7 @@ FIRMA ramp: whole converter with the co-simulated controller, eight DC inputs at
 vvdd vdd 0 {vdd}
 xvref vref 0 board_ref level={vref}
 xvcm vcm 0 board_ref level={vcm}
-xclock clkin 0 board_clock period={tclk} duty=0.5 level={vdd} delay=2n
+xclock clkin 0 board_clock period={tclk} duty={duty} level={vdd} delay=2n
 
 * converter
 xadc vinp vinn vref vcm clkin clk sample cmp_en
