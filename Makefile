@@ -4,7 +4,7 @@ LIBERTY = build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SIGNOFF = signoff
 CONFIG = signoff/firma.toml
 
-.PHONY: all rtl array gates ramp test pytest signoff clean
+.PHONY: all rtl array gates ramp tolerance tolerance_power test pytest signoff clean FORCE
 
 all: rtl gates
 
@@ -35,6 +35,31 @@ build/sar_ctrl_gates.spice: build/sar_ctrl_gates.v scripts/netlist_spice.py
 # whole converter at the typical corner: eight codes and their errors
 ramp: rtl
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --out build/ramp_tt
+
+# each transient at the deck's own tolerance against the same deck at the
+# configuration's reltol; outside CI, since the reference runs take about 20 CPU-minutes each
+TOLERANCE_CORNERS = tt ss ff
+TOLERANCE_RUNS = $(foreach corner,$(TOLERANCE_CORNERS),build/tolerance/$(corner)_reference) \
+	$(foreach corner,$(TOLERANCE_CORNERS),build/tolerance/$(corner))
+TOLERANCE_JOBS ?= 3
+
+tolerance: rtl
+	$(MAKE) -j$(TOLERANCE_JOBS) $(TOLERANCE_RUNS)
+	$(PYTHON) -m firma.tolerance ramp build/tolerance $(TOLERANCE_CORNERS)
+
+tolerance_power: gates
+	$(MAKE) -j2 build/tolerance/power_reference build/tolerance/power
+	$(PYTHON) -m firma.tolerance power build/tolerance
+
+tolerance_bench = $(if $(findstring power,$*),power,ramp)
+tolerance_corner = $(if $(findstring power,$*),tt,$(firstword $(subst _, ,$*)))
+tolerance_at = $(if $(findstring _reference,$*),--at tolerance_reference=1)
+
+# a missed row must not stop the comparison, so the exit status is kept for it
+build/tolerance/%: FORCE
+	mkdir -p build/tolerance
+	$(SIGNOFF) sim $(CONFIG) $(tolerance_bench) --corner $(tolerance_corner) --samples 0 $(tolerance_at) \
+		--out $@ > $@.out 2>&1; echo $$? > $@.status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

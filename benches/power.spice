@@ -42,12 +42,26 @@ xcontroller clk reset_n cmp sample cmp_en
 
 * the comparator's sr latch starts from a defined state, not from its balanced point
 .ic v(xadc.cmp_out)=0 v(xadc.cmp_outb)={vdd}
+
+* tolerance_reference=1 runs the analysis at the configuration's own tolerance
+.param tolerance_reference=0
+.csparam tolerance_reference={tolerance_reference}
+
 .control
 set num_threads=1
 save vvdd#branch vmeasure_ref#branch vmeasure_cm#branch valid vdd xvref.source xvcm.source
+save clk data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 * started here rather than by a dot line, so that ngspice -b runs it once;
 * 417.6 ns is tto plus 0.1 ns
-tran 20p 417.6n
+if tolerance_reference > 0
+  echo "analysis at the reference tolerance"
+  tran 20p 417.6n
+else
+  * KLU keeps every time point of the reference run; reltol = 1e-3 moved a code by one
+  option klu
+  tran 20p 417.6n
+end
+rusage time traniter tranpoints
 
 * conversions 1 to 3, tfrom to tto
 meas tran vdd_charge integ i(vvdd) from=117.4846n to=417.4846n
@@ -70,6 +84,7 @@ echo "power_mw = $&power_mw"
 * fails unless three conversions end in the run
 let half = vdd_level / 2
 meas tran conversions_ns trig v(valid) val=$&half rise=1 targ v(valid) val=$&half rise=3
+wrdata power_waves.txt clk valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
 .endc
 
 .end

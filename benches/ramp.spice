@@ -127,13 +127,28 @@ rvalid valid 0 1e6
 * need no tighter step than the analog
 .options xtrtol=7
 
+* tolerance_reference=1 runs the analysis at the configuration's own tolerance
+.param tolerance_reference=0
+.csparam tolerance_reference={tolerance_reference}
+
 .control
 set num_threads=1
 save clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 held1 held2 ref_units
+save xadc.top_p xadc.top_n xadc.cmp_clk
 * ngspice -b runs a dot analysis as well as a run command, and the
 * co-simulated controller takes part in one analysis only, so the transient is
 * started here; 917 ns covers the last code at the longest ctrl_delay
-tran 20p 917n
+if tolerance_reference > 0
+  echo "analysis at the reference tolerance"
+  tran 20p 917n
+else
+  * KLU keeps every time point of the reference run. A longer step or a looser
+  * reltol moves p at ss, where the calibration charge arrives while the
+  * switch still conducts, so neither is taken
+  option klu
+  tran 20p 917n
+end
+rusage time traniter tranpoints
 
 * held values stand still after the calibration
 meas tran ref_v find v(ref_units) at=900n
@@ -142,6 +157,7 @@ meas tran held2_v find v(held2) at=900n
 let p_units = 2 * 16 * ref_v / (held2_v - held1_v) - 511
 echo "p_units = $&p_units"
 wrdata ramp_waves.txt clk cmp valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+wrdata plate_waves.txt xadc.top_p xadc.top_n xadc.cmp_clk
 .endc
 
 .end

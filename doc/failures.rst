@@ -30,6 +30,36 @@ Twenty Newton iterations at every time point
 Comparator latch balanced at the operating point
    The NOR latch has no preferred state with both StrongARM outputs reset, so the operating point put both of its outputs at 0.85 V. The converter benches start it from a set state with .ic.
 
+Converter transients over the CPU budget
+   At the configuration's reltol = 1e-4 a ramp took 23 to 24 CPU-minutes and the power bench 36, against 6 each, and every setting that moves the time points also moves the ramp's in-run calibration at ss, where the charge is injected while the sampling switch still conducts (reltol = 1e-3 with a 100 ps step limit gave p = 19.42 units against 16.27). The power bench's codes moved by one at reltol = 1e-3. Both decks therefore take only the KLU solver, which keeps every time point of the reference run, and neither meets the budget while the calibration of the design review's finding 10 stands.
+
+   The figures are from the runs and the comparison of ``make tolerance`` and ``make tolerance_power`` on the schematic netlists. Other simulations shared the machine, so the CPU times are higher than on an idle one. The reference is the same deck at the configuration's tolerance (``--at tolerance_reference=1``), and the comparison reads v(top_p) - v(top_n) at every rising edge of the comparator's clock, 90 in a ramp.
+
+   ===========================  ========  ========  ========
+   Ramp                         tt        ss        ff
+   ===========================  ========  ========  ========
+   CPU-minutes, reference       23.57     23.13     24.32
+   CPU-minutes, KLU             17.19     18.14     17.21
+   Largest difference (LSB)     0.0000    0.0003    0.0004
+   p in both runs (units)       14.885    16.269    18.600
+   ===========================  ========  ========  ========
+
+   The codes of both runs are 66, 193, 320, 447, 576, 703, 830 and 957 at tt and ff and 69, 195, 321, 447, 576, 702, 828 and 954 at ss. The power bench reads 0.300979 mW (vdd 0.274328, vref 0.027396 and vcm -0.000745 mW) with the codes 643, 269 and 874 in both runs, in 35.96 CPU-minutes at the reference tolerance and 24.04 with KLU.
+
+   Faster settings were run by ``signoff sim`` on the same decks and are not kept:
+
+   ===================================================================  =============  ======================================
+   Setting, each with KLU                                               CPU-minutes    Against the reference run
+   ===================================================================  =============  ======================================
+   Ramp, reltol 1e-3, TMAX 100 ps                                       7.0, 7.6, 8.3  0.019 LSB at tt, 0.013 at ff, 64 at ss
+   Ramp, reltol 1e-3, abstol 1e-10, vntol 1e-5, TMAX 200 ps             7.5 at tt      0.096 LSB at tt
+   Power, reltol 1e-3, TMAX 100 ps                                      9.5            +0.13%, code 269 read as 268
+   Power, reltol 1e-3, trtol 12, abstol 1e-10, vntol 1e-5, TMAX 200 ps  7.2            -0.52%, code 874 read as 875
+   Power, reltol 1e-3, trtol 20, TMAX 200 ps                            6.0            -0.05%, codes 656, 280 and 867
+   ===================================================================  =============  ======================================
+
+   The first setting's three CPU times are for tt, ss and ff, and at ss it moved the codes by up to 3 (72, 197, 323, 448, 575, 700, 826 and 951).
+
 Sampling switch
 ---------------
 
