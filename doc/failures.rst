@@ -39,6 +39,23 @@ MSB step read while the comparator evaluated
 Gain error read against the converter's own step
    The ramp compared the fitted slope with the step that its calibration measured, so the gain error read 0% at tt and ff. It is now reported untrimmed, against 1024 codes over the nominal 2.4 V.
 
+Converter transients over the CPU budget
+   At reltol = 1e-4 with no step limit a ramp took 23 to 24 CPU-minutes and the power bench 36, against a budget of 6 each. The KLU solver alone keeps every time point of that run (the same codes, p and top-plate differences within 0.0004 LSB at tt, ss and ff on the schematic array with the charge-injection calibration, ``make tolerance``) and takes about 17 minutes. reltol = 1e-3 flips decisions: the comparator resolves half an LSB (1.2 mV) on a 0.6 V common mode, within what that tolerance allows, and at ss the codes moved by one at 447 and 830 although the top-plate difference at every comparison instant stayed within 0.012 LSB of the reference. Widening only the truncation limit keeps the decisions. The ramp therefore runs KLU with reltol = 1e-4, xtrtol = 30 and a 200 ps step limit. xtrtol = 100 flipped the MSB at ss (64 LSB).
+
+   =====================================================  =====================  ========================================
+   Ramp setting, each with KLU, on this revision's        CPU-minutes            Against KLU at reltol = 1e-4,
+   circuits with the extracted array                      tt, ss, ff             every comparison instant and code
+   =====================================================  =====================  ========================================
+   reltol 1e-4, no step limit (the reference)             18.4, 18.6, 16.6
+   reltol 1e-4, xtrtol 30, TMAX 200 ps (kept)             8.0, 9.9, 7.1          0.010, 0.008, 0.016 LSB, same codes
+   reltol 1e-4, xtrtol 20, TMAX 200 ps                    8.9, 9.0, 8.1          0.007, 0.008, 0.009 LSB, same codes
+   reltol 3e-4, TMAX 200 ps                               10.6 at ss             0.007 LSB, same codes
+   reltol 1e-3, TMAX 200 ps                               6.8, 7.6, 6.5          0.019, 0.012, 0.043 LSB; codes moved at ss
+   reltol 1e-4, xtrtol 100, TMAX 200 ps                   7.2 at ss              64 LSB
+   =====================================================  =====================  ========================================
+
+   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one. p agreed within 0.03 units in every run that kept its codes. The power bench keeps its own settings, given below.
+
 Sampling switch
 ---------------
 
