@@ -57,9 +57,9 @@ if tolerance_reference > 0
   echo "analysis at the reference tolerance"
   tran 20p 417.6n
 else
-  * KLU keeps every time point of the reference run; reltol = 1e-3 moved a code by one
-  option klu
-  tran 20p 417.6n
+  * reltol = 1e-3 moved a code by one, so only the truncation limit is widened
+  option klu trtol=30
+  tran 20p 417.6n 0 200p
 end
 rusage time traniter tranpoints
 
