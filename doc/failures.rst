@@ -54,7 +54,9 @@ Converter transients over the CPU budget
    reltol 1e-4, xtrtol 100, TMAX 200 ps                   7.2 at ss              64 LSB
    =====================================================  =====================  ========================================
 
-   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one. p agreed within 0.03 units in every run that kept its codes. The power bench keeps its own settings, given below.
+   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one. p agreed within 0.03 units in every run that kept its codes.
+
+   The power bench has no XSPICE device, so trtol sets its truncation limit. With KLU, reltol = 1e-4, trtol = 30 and a 200 ps step limit it reads 0.302179 mW with the codes 642, 271 and 871 in 8.9 CPU-minutes, against 0.301826 mW with the same codes in 19.3 minutes for KLU with no step limit (+0.12%). On the earlier circuits reltol = 1e-3 moved one of its codes. Neither transient meets the 6-minute budget with its decisions kept, and the whole CI run's CPU time is recorded in the README.
 
 Sampling switch
 ---------------

@@ -1,6 +1,6 @@
 # FIRMA
 
-FIRMA is a 10-bit, 10 MS/s fully differential SAR ADC hard macro in SKY130 for the digital control loop of a multiphase buck controller. It samples a 2.4 V peak-to-peak differential input on the top plates of two binary-weighted MIM arrays (511 units a side, no split bridge) and resolves it with merged capacitor switching: the first comparison is made on the sampled charge, and each later decision moves one bottom-plate pair from Vcm to Vref or ground, so the comparator's input common mode stays at Vcm. A synchronous controller on sky130_fd_sc_hd runs from a 130 MHz clock and takes 13 cycles a conversion (2.5 sampling, 10 comparisons, 0.5 reset).
+FIRMA is a 10-bit, 10 MS/s fully differential SAR ADC hard macro in SKY130 for the digital control loop of a multiphase buck controller. It samples a 2.4 V peak-to-peak differential input on the top plates of two binary-weighted MIM arrays (511 units a side, no split bridge) and resolves it with merged capacitor switching: the first comparison is made on the sampled charge, and each later decision moves one bottom-plate pair from Vcm to Vref or ground, so the comparator's input common mode stays at Vcm. A synchronous controller on sky130_fd_sc_hd runs from a 130 MHz clock and takes 13 cycles a conversion (2.5 sampling, 10 comparisons, 0.5 reset). The comparator is fired about 1.2 ns after each rising edge at ss by comparator_clock, the kit's clock gate followed by a chain of the project's own inverters, so that the array settles in the low half plus that delay. The capacitor array is drawn in Magic and simulated from its extraction.
 
 ```
             bootstrap_switch         cap_array                      comparator
@@ -9,7 +9,7 @@ vinp ───────[ S ]───────── top_p ──┬──
 vinn ───────[ S ]───────── top_n ──┬──||── bot_n8..0 ──┤      │ inn     outn │
                                    └──────────────────────────►│     clk      │
                                                         │      └──────▲───────┘
-                                          driver_bank ◄─┘             │ clock gate and five delay cells
+                                          driver_bank ◄─┘             │ comparator_clock
 vref, vcm (bond wire) ──────────────────►  (three-level TGs, decoupling)
                                             ▲ act[8:0], dec[8:0]
 clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cmp_en, data[9:0], valid
@@ -17,34 +17,97 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-Every figure below comes from the schematic netlists of spice/, with estimated wire loads and no layout yet, in sign-off runs (`signoff run signoff/firma.toml`, which writes build/signoff/firma/spec/table.md). Rows not met or not built are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision dd86662, whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads. Rows not met or not built are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 | | | met |
-| ramp_corners: the same at every corner (array still schematic) | at most 2 LSB | 0 | 0.43 | 0 | met on the schematic array |
-| ideal_error_lsb of the same ramp inputs | 0 LSB by construction | 0 | 0 | 0 | |
-| gain error of the ramp, untrimmed | reported | 0% | -0.67% | 0% | |
-| offset_mismatch: offset over five fixed-seed mismatch samples at tt | reported (stretch) | 4, -2, 2, -3.5 and 0 LSB | | | |
-| top-plate parasitic p from the ramp's calibration | | 14.9 units | 16.3 units | 18.6 units | 2.9% to 3.6% of 511 |
-| settle_msb: MSB settled to 0.5 LSB | at most 3 ns at ss | 1.75 | 2.23 | 1.54 | met |
-| step_ratio of the settle bench, 256 / (511 + p) | | 0.4868 | 0.4892 | 0.4835 | |
-| comparator_delay: decision at 1 mV | at most 1.5 ns | 0.556 | 1.078 | 0.417 | met |
-| comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.286 | 0.184 | 0.630 | met |
-| power: vdd, vref and vcm at 10 MS/s | at most 1.2 mW | 0.301 | | | met |
-| switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 130.0 | 131.0 | 138.9 | met |
-| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.001 | 0.010 | 0.007 | met |
-| switch_gate_stress: main switch's gate against either terminal, over vdd | at most 1.0 | 0.897 | 0.911 | 0.890 | met |
-| switch_channel_stress: every device of the switch, over vdd | at most 1.0 | 1.054 | 1.061 | 1.046 | missed, pending |
-| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.123, 0.014 | 0.069, 0.003 | 0.024, 0.006 | met |
+| ramp_corners: the same at every corner, extracted array | at most 2 LSB | 0 | 0 | 0 | met |
+| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.030 | 1.259 | 2.287 | met |
+| gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% | +1.48% | +2.26% | |
+| offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | 2, 3.5, 2, -1 and -2 LSB; 3 sigma about the mean from -6.0 to +7.8 LSB | | | |
+| settle_msb: MSB settled to 0.5 LSB, extracted array | at most 3 ns at ss | 1.83 | 2.35 | 1.58 | met |
+| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.141, 0.018 | 0.169, 0.010 | 0.005, 0.011 | met |
+| comparator_delay: decision at 1 mV | at most 1.5 ns | 0.537 | 1.046 | 0.404 | met |
+| comparator fires after clk rises (clkb at vdd/2) | 0.55 to 2.06 ns at ss | 0.936 | 1.203 | 0.815 | |
+| comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.292 | 0.186 | 0.632 | met |
+| power: vdd, vref and vcm at 10 MS/s | at most 1.2 mW | 0.302 | | | met |
+| switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 79.4 | 79.5 | 95.5 | met |
+| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0002 | 0.0010 | 0.0020 | met |
+| switch_gate_stress: main switch's gate against either terminal, over vdd | at most 1.0 | 0.882 | 0.898 | 0.880 | met |
+| switch_channel_stress: every device of the switch, over vdd | at most 1.0 | 1.028 | 1.033 | 1.037 | missed after three attempts, pending |
+| cap_array area, drawn with its dummy ring | at most 28,900 um2 | 22,695 | | | met |
+| cap_array weights: largest bit weight error, extracted | at most 0.1 LSB | 0.013 | 0.011 | 0.016 | met |
 
-The ramp figures come from `signoff run` in a clean clone of this revision's ramp bench; the block figures from the sign-off run of the previous revision, whose cells and block benches are unchanged. The power figure is the one the power deck printed in that run (vdd 0.274 mW, vref 0.027 mW, vcm -0.001 mW), where signoff voided the run because the deck's measures were evaluated twice; the deck now measures in its control block, and its rerun had not finished when this revision was committed. The slow corner compresses the ramp by 0.67% against the step that its own calibration measures (codes 69 and 954 where 66 and 957 are aimed at), which the endpoint fit takes out; the model is to account for it. The mismatch samples move the offset by up to 4 LSB, untrimmed; its sources are not separated yet. The model, the controller's bench and flow, the drawn array, the planted faults and the datasheet are not built yet and are pending.
+The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at every corner, the code centres aimed at. The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together (for example 68 to 959 in the first sample and 64 to 955 in the fifth), and the second sample also reads 0.71 LSB after the endpoint fit.
 
-The power figure counts vdd, vref and vcm over three conversions after start-up. Its controller is the Yosys netlist on kit cells at transistor level, clocked straight from the clock buffer, because that netlist has no clock tree yet.
+The power figure counts vdd, vref and vcm over three conversions after start-up (vdd 0.268 mW, vref 0.035 mW, vcm -0.001 mW). Its controller is the Yosys netlist on kit cells at transistor level, clocked straight from the clock buffer, because that netlist has no clock tree yet.
+
+### Top-plate parasitic
+
+The ramp calibrates p on the converter's own MSB step in its first conversion, held once the sampling switch is open and again as the comparator's clock rises for D8. The settle bench gives p from its step ratio, 256 / (511 + p). Both are from the same CI run.
+
+| p (units of the mean unit) | tt | ss | ff |
+|---|---|---|---|
+| ramp calibration | 10.44 | 8.58 | 12.56 |
+| settle bench, from step_ratio 0.49101, 0.49258, 0.48898 | 10.37 | 8.71 | 12.54 |
+| difference | 0.07 | 0.13 | 0.01 |
+| array alone, extracted (array bench of signoff/cap_array.toml) | 6.91 | 5.79 | 8.31 |
+
+The rest of p is the comparator's input pair, the sampling switch and the wiring outside the array.
+
+### Capacitor array layout
+
+![capacitor array](doc/cap_array.png)
+
+layout/cap_array.tcl draws the array from the kit's cap_mim_m3_1 generator in 168.86 x 134.40 um (22,695 um2). Each half holds 16 x 32 units at a 5.0 x 4.0 um pitch, and the two halves are mirrored about the centre line inside a ring of dummy units with both plates on vss. Bits 5 to 8 take whole pairs of rows placed symmetrically about the centre of their half, bit 4 sits at the ends of the two centre rows, and bits 0 to 3 with one spare vss unit sit in the middle. Every unit has a met2 tile of its own under its plate, strapped to its bit's track on met1 beneath, and the top plates run on met4 that crosses no bottom-plate route. The picture is drawn by scripts/layout_png.py (`make png`).
+
+Extracted weights at tt, in units of the side's mean unit (10.24 fF), the same on both sides (`make weights`, and the array bench of the CI run):
+
+| Bit | 8 | 7 | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| ideal | 256 | 128 | 64 | 32 | 16 | 8 | 4 | 2 | 1 |
+| extracted | 255.9998 | 128.0038 | 64.0024 | 32.0029 | 16.0004 | 8.0040 | 3.9868 | 1.9982 | 1.0017 |
+
+Bit 2 is 0.013 units low because one of its units sits beside the spare. The extraction carries no wire resistance. The planted fault (tests/faults/cap_array_bit3_unit_on_bit2.patch, one unit of bit 3 strapped to bit 2) is caught by the array's LVS in every CI run.
+
+### Crossings and duty cycle
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, by `signoff sim studies/crossings.toml BENCH --corner CROSSING --samples 0` on revision 01f31e6 (the switch on 4d757b4), whose leaves and block benches this revision keeps. The settle bench holds the extracted array.
+
+| Figure | Limit | ss, 125 C | ff, 1.71 V, 125 C | ss, res and cap low | ff, res and cap high |
+|---|---|---|---|---|---|
+| settle_msb (ns) | at most 3 | 2.14 | 1.64 | 2.15 | 2.28 |
+| settle_vref, settle_vcm (mV) | at most 1 | 0.100, 0.012 | 0.009, 0.012 | 0.043, 0.003 | 0.055, 0.022 |
+| comparator_delay (ns) | at most 1.5 | 0.659 | 0.476 | 1.047 | 0.404 |
+| comparator_noise (mV) | at most 0.8 | 0.334 | 0.526 | 0.186 | 0.631 |
+| switch_ron at 1.2 V (ohm) | at most 150 | 134.2 | 110.5 | 85.6 | 91.8 |
+| switch_droop (mV) | at most 0.23 | 0.023 | 0.001 | 0.024 | 0.001 |
+| switch_gate_stress | at most 1.0 | 0.892 | 0.878 | 0.873 | 0.897 |
+| switch_channel_stress | at most 1.0 | 1.040 | 1.033 | 1.033 | 1.038 |
+
+The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 1.71 V and 125 C, and was widened from 8 to 13 um (Design failures, Sampling switch). switch_channel_stress misses at the crossings as at the corners.
+
+`make duty` ran the ramp at ss with the clock at 48% and 52% duty on revision 0aaf4cf, at reltol = 1e-4 with no step limit (SIGNOFF PASS of studies/duty.toml, extracted array):
+
+| Duty | max_error_lsb (at most 2) | cmp_margin_ns (at least 0.3) | p (units) | codes |
+|---|---|---|---|---|
+| 48% | 0 | 1.070 | 8.61 | 66 to 957, every code centre |
+| 52% | 0 | 1.388 | 8.52 | 66 to 957, every code centre |
+
+### Offset
+
+`make offset` ran the comparator offset bench (a slow differential ramp of 0.5 mV a decision at the array-loaded inputs, the input at which the decision flips) over 30 fixed-seed mismatch samples at tt on revision 0aaf4cf. signoff gives a sigma of 6.78 mV, 2.95 LSB at w = 2.30 mV, with samples from -11.7 to +16.3 mV. The converter's offset over its five samples above has a sigma of 2.3 LSB, which five samples cannot tell from the comparator's 2.95. The array adds no offset at the first decision, which switches no capacitor, and only about 0.2 LSB through the endpoint fit (the MSB transition's sigma with 1.4% a unit). The sampling switches' charge injection differs between the sides by the threshold mismatch of two 13 um devices, a few microvolts. The comparator's own offset is therefore the converter's. The design has no trim, and the offset is reported untrimmed.
+
+### CPU time
+
+The clean-clone `bash .ci/run` of revision dd86662 took 1,253 s (21 minutes) of wall time on 8 cores and 88.2 CPU-minutes. Each ramp took 8.6 to 10.4 CPU-minutes and the power bench 10.1, against a budget of 6 each and 85 for the whole run (the eight ramp runs alone take 77). The faster settings tried flip comparator decisions (Design failures, Whole converter), so the budget is not met and stays in signoff/pending.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs: it runs the benches at every corner and holds each figure to the specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+
+Two configurations are signed off in CI. signoff/firma.toml (kind models) holds every locked row and the project's own rows on the transistor benches, with the capacitor array simulated from its extracted layout. signoff/cap_array.toml (kind analog) holds the drawn array alone: DRC in KLayout and Magic, LVS against spice/cap_array.spice, capacitance extraction, its area and its bit weights, and the planted layout fault.
 
 ## Use
 
@@ -53,32 +116,51 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the co-simulated controller and its gate-level netlist, runs the pytest suite and then `signoff run signoff/firma.toml`. `make ramp` runs the whole converter once at the typical corner and prints its eight codes and their errors. `bash .ci/run` is what CI runs: it installs the packages and calls `make test`. The last whole run in a clean clone took 72 minutes on 8 cores (4,306 s in the spec check) with a second run sharing the machine, well over the 30-minute aim. The eight ramp runs (three corners, five mismatch samples) take about 25 minutes side by side, and the power bench about 22 minutes after them.
+`make test` builds the co-simulated controller, its gate-level netlist and the array's layout, runs the pytest suite and then signs off both configurations. `bash .ci/run` is what CI runs: it installs the packages, calls `make test` and prints its wall and CPU time.
+
+| Target | What it does |
+|---|---|
+| `make ramp` | the whole converter once at tt, its eight codes and their errors |
+| `make layout` | draws the array in Magic into build/layout |
+| `make weights` | extracts the array and prints each bit's weight and the top-plate parasitic |
+| `make png` | redraws doc/cap_array.png from the layout |
+| `make tolerance`, `make tolerance_power` | the converter transients at their own settings against the same decks at reltol = 1e-4 with no step limit |
+| `make offset` | the comparator offset over 30 fixed-seed mismatch samples at tt |
+| `make crossings` | switch, comparator, comparator_noise and settle at the crossings of the specification's ranges |
+| `make duty` | the ramp at ss with the clock at 48% and 52% duty |
+
+The last five targets run outside CI. `make offset`, `make crossings` and `make duty` take their corners from the configurations in studies/, and `make tolerance` runs its reference through `--at tolerance_reference=1`.
 
 ## Benches
 
 | Bench | Deck | What it prints |
 |---|---|---|
-| ramp | benches/ramp.spice, post firma/ramp_post.py | max_error_lsb after an endpoint fit over eight DC inputs at code centres, ideal_error_lsb, offset_lsb, gain_error_pct, the eight codes, p_units |
+| ramp | benches/ramp.spice, post firma/ramp_post.py | max_error_lsb after an endpoint fit over eight DC inputs at code centres, ideal_error_lsb, offset_lsb, gain_error_pct, cmp_margin_ns, cmp_latch_ns, the eight codes, p_units |
 | settle | benches/settle.spice | msb_settle_ns, step_ratio, vref_error_mv, vcm_error_mv, overlap_ua |
-| comparator | benches/comparator.spice | decision_ns at +1 mV and -1 mV, clock_path_ns, kickback_mv |
+| comparator | benches/comparator.spice | decision_ns at +1 mV and -1 mV, clock_path_ns, fire_ns, kickback_mv |
 | comparator_noise | benches/comparator_noise.spice, post firma/noise_post.py | noise_mv (an estimate from .noise), t_int_ns |
 | switch | benches/switch.spice | ron_ohm at 0, 0.6 and 1.2 V, droop_mv, gate_stress_ratio, stress_channel_ratio |
 | power | benches/power.spice | power_mw and its vdd, vref and vcm parts |
+| array | command firma/array_bench.py, in signoff/cap_array.toml | weight_error_units, each bit's weight and p of the extracted array |
+| comparator_offset | benches/comparator_offset.spice, in studies/comparator_offset.toml | offset_mv, the input at which the decision flips |
 
-Every converter bench uses benches/board.spice: vref and vcm from sources behind 1 ohm (the reference buffer's output), 1 uF and 100 nF board capacitors with their ESR and ESL, 1.5 nH and 0.15 ohm of bond wire and 1 pF of pad; the clock from a 50 ohm generator with 200 ps edges through the same bond wire and pad; each input from a 50 ohm source.
+Every converter bench uses benches/board.spice: vref and vcm from sources behind 1 ohm (the reference buffer's output), 1 uF and 100 nF board capacitors with their ESR and ESL, 1.5 nH and 0.15 ohm of bond wire and 1 pF of pad; the clock from a 50 ohm generator with 200 ps edges through the same bond wire and pad; each input from a 50 ohm source. The comparator benches clock the comparator through the clock buffer and comparator_clock, as in the converter, and the switch bench loads the sample buffer with both sides' switches.
 
-The ramp bench co-simulates rtl/sar_ctrl.sv under Icarus through ngspice's d_cosim. The controller's outputs are delayed by the corner's ctrl_delay and enter kit buffers through 100 ps bridges, and cmp reaches its registers 0.35 ns late, the slow corner's net setup budget, at every corner. Because d_cosim takes part in one analysis only, the top-plate parasitic p is measured inside the transient: after the first sample, equal and opposite charges are put on the top plates and the same charge on 16 kit units, and the ratio of the steps gives 511 + p before the ramp inputs are applied at the code centres (c - 511.5) w with w = 1.2 V / (511 + p). The first conversion is this calibration and is not judged.
+The ramp bench co-simulates rtl/sar_ctrl.sv under Icarus through ngspice's d_cosim. The controller's outputs are delayed by the corner's ctrl_delay and enter kit buffers through 100 ps bridges, and cmp reaches its registers 0.35 ns late, the slow corner's net setup budget, at every corner. Because d_cosim takes part in one analysis only, p is measured inside the transient on the first conversion's MSB step, before the ramp inputs are applied at the code centres (c - 511.5) w with w = 1.2 V / (511 + p). The first conversion is this calibration and is not judged. cmp_margin_ns takes each decision where cmp crosses the level the controller reads, or, where cmp does not move, where the winning StrongARM output crosses vdd/2 plus the longest latch and buffer delay of the same run.
+
+The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step limit and a widened truncation limit (xtrtol = 30 for the ramp, whose XSPICE devices make xtrtol the one that counts, and trtol = 30 for the power bench). `make tolerance` compares the ramp's top-plate difference at every comparison instant and its codes with the same deck at the configuration's reltol = 1e-4 and no step limit, at tt, ss and ff. The block benches run at the configuration's reltol = 1e-4.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spice/ | the four leaf cells and the top, sar_adc.spice; cap_array.spice is typed out by scripts/cap_array.py |
+| spice/ | the five leaf cells and the top, sar_adc.spice; cap_array.spice is typed out by scripts/cap_array.py |
+| layout/ | cap_array.tcl, the array's Magic script |
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | the benches and the board network |
-| firma/ | measurement code (endpoint fit, code centres, noise integration) and the benches' post scripts |
-| scripts/ | the array generator, the controller's synthesis script and the netlist writer |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review and the failure log |
-| tests/ | pytest tests of the measurement code |
+| firma/ | measurement code (endpoint fit, code centres, decision margin, noise integration, array weights, tolerance comparison) and the benches' post scripts |
+| scripts/ | the array generator, the layout picture, the controller's synthesis script and the netlist writer |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| studies/ | configurations of the runs outside CI (crossings, duty cycle, comparator offset) |
+| doc/ | the design review, the failure log and the layout picture |
+| tests/ | pytest tests of the measurement code, and tests/faults with the planted layout fault |
