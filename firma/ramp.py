@@ -1,5 +1,6 @@
 """Ramp measurement: code-centre inputs, the ideal quantizer and the endpoint fit."""
 
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -71,6 +72,17 @@ def gain_error_pct(fit, full_scale=NOMINAL_FULL_SCALE):
     return (fit.slope * full_scale / CODE_COUNT - 1) * 100
 
 
+def log_number(text, label):
+    """The number printed once in a log as 'label = number'."""
+    found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasurementError(f"the log gives '{label}' {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"'{label}' is not a number: {found[0]}") from error
+
+
 def read_waves(path, names):
     """Columns of an ngspice wrdata file (time and value for each vector), by vector name."""
     try:
@@ -113,6 +125,14 @@ def read_codes(time, waves, vdd, bits=10, settle=1.5e-9):
     return strobes, codes
 
 
+def registering_edges(falls, strobe, decisions=10):
+    """The falling clock edges that register D9 to D0 of the conversion strobed at strobe."""
+    before = falls[falls < strobe]
+    if before.size < decisions:
+        raise MeasurementError(f"fewer than {decisions} falling clock edges before the strobe at {strobe * 1e9:.2f} ns")
+    return before[-decisions:]
+
+
 def unknown_decisions(time, waves, vdd, strobes, setup, decisions=10):
     """Falling clock edges at which the controller would register an unknown cmp.
 
@@ -121,10 +141,7 @@ def unknown_decisions(time, waves, vdd, strobes, setup, decisions=10):
     falls = crossings(time, waves["clk"], 0.5 * vdd, rising=False)
     unknown = []
     for strobe in strobes:
-        before = falls[falls < strobe]
-        if before.size < decisions:
-            raise MeasurementError(f"fewer than {decisions} falling clock edges before the strobe at {strobe * 1e9:.2f} ns")
-        for edge in before[-decisions:]:
+        for edge in registering_edges(falls, strobe, decisions):
             value = np.interp(edge - setup, time, waves["cmp"])
             if logic_levels([value], vdd)[0] is None:
                 unknown.append((edge, value))
@@ -153,10 +170,7 @@ def decision_margins(time, waves, vdd, strobes, setup, decisions=10):
     rises = crossings(time, waves["clk"], 0.5 * vdd, rising=True)
     comparisons = []
     for strobe in strobes:
-        before = falls[falls < strobe]
-        if before.size < decisions:
-            raise MeasurementError(f"fewer than {decisions} falling clock edges before the strobe at {strobe * 1e9:.2f} ns")
-        for edge in before[-decisions:]:
+        for edge in registering_edges(falls, strobe, decisions):
             earlier = rises[rises < edge]
             if earlier.size == 0:
                 raise MeasurementError(f"no rising clock edge before the falling edge at {edge * 1e9:.2f} ns")

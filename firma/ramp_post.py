@@ -1,14 +1,13 @@
 """Post script of the ramp bench: reads the run's waveforms and log, prints the figures."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from firma.ramp import (RAMP_CODES, MeasurementError, code_centres, decision_margins, endpoint_fit, gain_error_pct,
-                        ideal_codes, offset_lsb, read_codes, read_waves, step_volts, unknown_decisions)
+                        ideal_codes, log_number, offset_lsb, read_codes, read_waves, step_volts, unknown_decisions)
 
 WAVES = ("clk", "cmp", "valid", *(f"data{bit}" for bit in range(9, -1, -1)), "lp", "ln")
 # the bench delays cmp into the controller by this much
@@ -16,13 +15,7 @@ CMP_SETUP = 0.35e-9
 
 
 def parasitic_units(log_text):
-    found = re.findall(r"(?m)^p_units\s*=\s*(\S+)\s*$", log_text)
-    if len(found) != 1:
-        raise MeasurementError(f"the log gives p_units {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise MeasurementError(f"p_units is not a number: {found[0]}") from error
+    return log_number(log_text, "p_units")
 
 
 def measure(folder, vdd, vref=1.2):

@@ -1,13 +1,12 @@
 """Agreement of a converter transient with a run of the same deck at the configuration's own tolerance."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from firma.ramp import MeasurementError, crossings, read_codes, read_waves, step_volts
+from firma.ramp import MeasurementError, crossings, log_number, read_codes, read_waves, step_volts
 from firma.ramp_post import WAVES, parasitic_units
 
 PLATE_WAVES = ("xadc.top_p", "xadc.top_n", "xadc.cmp_clk")
@@ -38,16 +37,6 @@ class RampRun(Run):
 @dataclass
 class PowerRun(Run):
     figures: dict = None
-
-
-def log_number(text, label):
-    found = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasurementError(f"the log gives '{label}' {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise MeasurementError(f"'{label}' is not a number: {found[0]}") from error
 
 
 def comparison_instants(time, clock):
