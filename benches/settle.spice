@@ -79,7 +79,10 @@ save v(top_p) v(top_n) v(act8) v(vdd) v(vss) v(vref) v(vcm) v(bot_p8) v(bot_n8)
 + @m.xdrv.xn8.xlevel.xcm_n.xm.msky130_fd_pr__nfet_01v8[id]
 + @m.xdrv.xn8.xlevel.xcm_p.xm.msky130_fd_pr__pfet_01v8[id]
 + @m.xdrv.xn8.xlevel.xgnd.xm.msky130_fd_pr__nfet_01v8[id]
+* klu solves the same time points faster
+option klu
 tran 5p 44n 0 5p
+rusage time
 
 * select edge at the driver input
 let half_vdd = 0.5 * v(vdd)
