@@ -52,7 +52,7 @@ build/sar_ctrl_gates.spice: build/sar_ctrl_gates.v scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice sar_ctrl $@
 
 # whole converter at the typical corner: eight codes and their errors
-ramp: rtl
+ramp: rtl layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples 0 --out build/ramp_tt
 
 # each transient at the deck's own tolerance against the same deck at the

@@ -27,7 +27,7 @@ xdut vin vout sample vdd 0 bootstrap_switch
 
 * the other side's switch on the same sample buffer, as in the converter,
 * with the complementary input and its own array
-bsource_n source_n 0 v = 1.2 - v(source)
+bsource_n source_n 0 v = {2*vcm} - v(source)
 rsource_n source_n vin_n 50
 xother vin_n vout_n sample vdd 0 bootstrap_switch
 xload_n vout_n bottom sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3

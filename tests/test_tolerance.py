@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from firma.ramp import MeasurementError, step_volts
+from firma.ramp import MeasurementError, log_number, step_volts
 from firma.tolerance import (REFERENCE_MARK, PowerRun, RampRun, agreement, compare_corner, compare_power,
-                             comparison_instants, log_number, main, plate_difference, power_deviation, read_ramp)
+                             comparison_instants, main, plate_difference, power_deviation, read_ramp)
 
 VDD = 1.8
 EDGES = (10e-9, 30e-9, 50e-9)
