@@ -17,7 +17,7 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of revision 1275320 (runs of 8d4a20b and dd86662, which differ from it only in the settle bench's solver, the measurement code's structure and documents, gave every figure to the last digit), whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads. Rows not met or not built are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision 9686aa7 (runs of 1275320, 8d4a20b and dd86662, which differ from it only in the settle bench's solver, the structure of the measurement code and documents, gave every figure to the last digit), whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads. Rows not met or not built are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision 1275320 took 1,146 s (19 minutes) of wall time on 8 cores and 88.5 CPU-minutes. Each ramp took 8.4 to 9.7 CPU-minutes, the power bench 8.8 and each settle run about 1, against a budget of 6 for each converter transient and 85 for the whole run. The same figures took 85.6 CPU-minutes in the run of 8d4a20b and 88.2 in that of dd86662, so the CPU time of a run varies by a few percent with the machine's state. The faster settings tried flip comparator decisions (Design failures, Whole converter), so the budget is not met and stays in signoff/pending.
+The clean-clone `bash .ci/run` of revision 9686aa7 took 1,089 s (18 minutes) of wall time on 8 cores and 79.5 CPU-minutes. Each ramp took 7.2 to 8.4 CPU-minutes (64 for the eight) and the power bench 9.1, against a budget of 6 for each converter transient and 85 for the whole run. The same figures took 88.5, 85.6 and 88.2 CPU-minutes in the runs of 1275320, 8d4a20b and dd86662, so the CPU time of a run varies by about 10% with the machine's state, and the whole run meets 85 only in some runs. The faster settings tried flip comparator decisions (Design failures, Whole converter), so the budget of 6 minutes a transient is not met and stays in signoff/pending.
 
 ## Sign-off
 
