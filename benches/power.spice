@@ -51,14 +51,18 @@ xcontroller clk reset_n cmp sample cmp_en
 set num_threads=1
 save vvdd#branch vmeasure_ref#branch vmeasure_cm#branch valid vdd xvref.source xvcm.source
 save clk data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+save xadc.top_p xadc.top_n xadc.cmp_clk
 * started here rather than by a dot line, so that ngspice -b runs it once;
 * 417.6 ns is tto plus 0.1 ns
 if tolerance_reference > 0
   echo "analysis at the reference tolerance"
   tran 20p 417.6n
 else
-  * reltol = 1e-3 moved a code by one, so only the truncation limit is widened
-  option klu trtol=30
+  * reltol = 1e-3 moved a code by one, so only the truncation limit is widened,
+  * and bypass skips the model of a device whose terminal voltages moved by
+  * less than the convergence tolerance; trtol = 50 with chgtol = 1e-13 moved
+  * two codes, so chgtol stays at its default
+  option klu trtol=70 bypass=1
   tran 20p 417.6n 0 200p
 end
 rusage time traniter tranpoints
@@ -85,6 +89,7 @@ echo "power_mw = $&power_mw"
 let half = vdd_level / 2
 meas tran conversions_ns trig v(valid) val=$&half rise=1 targ v(valid) val=$&half rise=3
 wrdata power_waves.txt clk valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0
+wrdata plate_waves.txt xadc.top_p xadc.top_n xadc.cmp_clk
 .endc
 
 .end

@@ -131,8 +131,11 @@ if tolerance_reference > 0
 else
   * reltol stays at 1e-4 because the comparator resolves half an lsb on a
   * 0.6 v common mode, and reltol = 1e-3 flipped decisions at ss. Only the
-  * truncation limit is widened; xtrtol = 100 flipped the msb
-  option klu xtrtol=30
+  * truncation limit is widened; xtrtol = 100 flipped the msb. bypass skips
+  * the model of a device whose terminal voltages moved by less than the
+  * convergence tolerance, which most of the drivers' devices are at any
+  * instant; chgtol = 1e-12 flipped the msb, so it stays at its default
+  option klu xtrtol=30 bypass=1
   tran 20p 917n 0 200p
 end
 rusage time traniter tranpoints

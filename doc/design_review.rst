@@ -100,7 +100,7 @@ The converter was read again once it ran on transistors: every leaf, bench, the 
    * - 11
      - A whole-converter transient took 17 to 25 CPU-minutes and a whole CI run about 230, where CI stops at 120 minutes and may have 2 cores.
      - high
-     - The two whole-converter benches run KLU with a 200 ps step limit and a widened truncation limit at reltol = 1e-4, kept because the top-plate difference at every comparison instant and every code agree with the reltol = 1e-4 run at tt, ss and ff. reltol = 1e-3 flipped comparator decisions, so a ramp still takes 7.2 to 10.4 CPU-minutes against 6 and the whole CI run 79.5 to 88.5 against 85, which stays pending.
+     - The two whole-converter benches run KLU with a 200 ps step limit, a widened truncation limit and device bypass at reltol = 1e-4, kept because the top-plate difference at every comparison instant and every code agree with the reltol = 1e-4 run with no step limit, at tt, ss and ff for the ramp and at tt for the power bench. reltol = 1e-3 flipped comparator decisions and is not used.
      - ``make tolerance`` and ``make tolerance_power``; the CPU time that every CI run prints, recorded in the README.
    * - 12
      - A model that draws unit mismatch, offset and noise from seeds would fail its agreement with the transistor ramp, which runs without mismatch.

@@ -40,23 +40,43 @@ Gain error read against the converter's own step
    The ramp compared the fitted slope with the step that its calibration measured, so the gain error read 0% at tt and ff. It is now reported untrimmed, against 1024 codes over the nominal 2.4 V.
 
 Converter transients over the CPU budget
-   At reltol = 1e-4 with no step limit a ramp took 23 to 24 CPU-minutes and the power bench 36, against a budget of 6 each. The KLU solver alone keeps every time point of that run (the same codes, p and top-plate differences within 0.0004 LSB at tt, ss and ff on the schematic array with the charge-injection calibration, ``make tolerance``) and takes about 17 minutes. reltol = 1e-3 flips decisions: the comparator resolves half an LSB (1.2 mV) on a 0.6 V common mode, within what that tolerance allows, and at ss the codes moved by one at 447 and 830 although the top-plate difference at every comparison instant stayed within 0.012 LSB of the reference. Widening only the truncation limit keeps the decisions. The ramp therefore runs KLU with reltol = 1e-4, xtrtol = 30 and a 200 ps step limit. xtrtol = 100 flipped the MSB at ss (64 LSB).
+   At reltol = 1e-4 with no step limit a ramp took 23 to 24 CPU-minutes and the power bench 36, against a budget of 6 each. The KLU solver alone keeps every time point of that run (the same codes, p and top-plate differences within 0.0004 LSB at tt, ss and ff on the schematic array with the charge-injection calibration, ``make tolerance``) and takes about 17 minutes. reltol = 1e-3 flips decisions: the comparator resolves half an LSB (1.2 mV) on a 0.6 V common mode, within what that tolerance allows, and at ss the codes moved by one at 447 and 830 although the top-plate difference at every comparison instant stayed within 0.012 LSB of the reference. Widening only the truncation limit keeps the decisions, and KLU with reltol = 1e-4, xtrtol = 30 and a 200 ps step limit brought a ramp to 7.2 to 9.7 CPU-minutes. xtrtol = 100 flipped the MSB at ss (64 LSB).
+
+   That still missed the budget because every device's model was evaluated at every Newton iteration: the ramp's circuit has about 900 transistors, three quarters of them in the driver bank, whose 18 drivers sit still through most of a conversion, and the model evaluations took most of the time (still 68% in a ramp at tt with bypass and chgtol = 1e-13, from ngspice's ``rusage all``). ngspice's device bypass, off by default, skips a device whose terminal voltages and current moved by less than the convergence tolerance since its last evaluation. With ``bypass=1`` the ramp takes the same time points and iterations (32,877 points at tt against 32,811) in 37% less time, and it is kept.
 
    =====================================================  =====================  ========================================
    Ramp setting, each with KLU, on this revision's        CPU-minutes            Against KLU at reltol = 1e-4,
    circuits with the extracted array                      tt, ss, ff             every comparison instant and code
    =====================================================  =====================  ========================================
    reltol 1e-4, no step limit (the reference)             18.4, 18.6, 16.6
-   reltol 1e-4, xtrtol 30, TMAX 200 ps (kept)             8.0, 9.9, 7.1          0.010, 0.008, 0.016 LSB, same codes
+   reltol 1e-4, xtrtol 30, TMAX 200 ps                    8.0, 9.9, 7.1          0.010, 0.008, 0.016 LSB, same codes
+   reltol 1e-4, xtrtol 30, TMAX 200 ps, bypass (kept)     5.19, 5.21, 5.07       0.0096, 0.0104, 0.0153 LSB, same codes
+   the same with chgtol 1e-13                             4.0 at tt              same codes at tt; not compared further
+   the same with chgtol 1e-12                             3.0 at tt              MSB of the calibration flipped
    reltol 1e-4, xtrtol 20, TMAX 200 ps                    8.9, 9.0, 8.1          0.007, 0.008, 0.009 LSB, same codes
    reltol 3e-4, TMAX 200 ps                               10.6 at ss             0.007 LSB, same codes
    reltol 1e-3, TMAX 200 ps                               6.8, 7.6, 6.5          0.019, 0.012, 0.043 LSB; codes moved at ss
    reltol 1e-4, xtrtol 100, TMAX 200 ps                   7.2 at ss              64 LSB
    =====================================================  =====================  ========================================
 
-   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one. p agreed within 0.03 units in every run that kept its codes.
+   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one; the bypass row is ``make`` of the tolerance runs and ``python3 -m firma.tolerance ramp`` in such a copy, with eight runs side by side on 8 cores, and it reads 19.3, 19.4 and 18.4 minutes for the references of the same batch. At tt alone, with two runs side by side, the ramp took 4.6 CPU-minutes with bypass and 7.3 without. p agreed within 0.03 units in every run that kept its codes.
 
-   The power bench has no XSPICE device, so trtol sets its truncation limit. With KLU, reltol = 1e-4, trtol = 30 and a 200 ps step limit it reads 0.302179 mW with the codes 642, 271 and 871 in 8.9 CPU-minutes, against 0.301826 mW with the same codes in 19.3 minutes for KLU with no step limit (+0.12%). On the earlier circuits reltol = 1e-3 moved one of its codes. Neither transient meets the 6-minute budget with its decisions kept, and the whole CI run's CPU time is recorded in the README.
+   The power bench has no XSPICE device, so trtol sets its truncation limit. It now saves the top plates and the comparator's clock as the ramp does, and ``make tolerance_power`` holds its top-plate difference at every comparison instant, read in nominal steps of 2.4 V / 1024, to 0.1 LSB, its codes to the reference's and its power to 2%. Against the reference, KLU-free at reltol = 1e-4 with no step limit (0.301827 mW, codes 642, 271 and 871, 29.7 CPU-minutes):
+
+   =====================================================  ============  ===========  ==========================================
+   Power setting, each with KLU, reltol 1e-4 and a        CPU-minutes   power_mw     Against the reference
+   200 ps step limit, at tt                                                          
+   =====================================================  ============  ===========  ==========================================
+   trtol 30                                               8.8 to 10.1   0.302179     +0.12%, same codes (plates not saved)
+   trtol 30, bypass                                       6.55          0.302266     +0.15%, 0.0058 LSB, same codes
+   trtol 30, bypass, chgtol 1e-13                         5.08          0.301219     -0.20%, 0.0224 LSB, same codes
+   trtol 50, bypass                                       5.34          0.302005     +0.06%, 0.0084 LSB, same codes
+   trtol 70, bypass (kept)                                4.97          0.301683     -0.05%, 0.0115 LSB, same codes
+   trtol 100, bypass                                      4.76          0.300952     -0.29%, 0.0202 LSB, same codes
+   trtol 50, bypass, chgtol 1e-13                         4.7           0.305338     codes 644 and 272 for 642 and 271
+   =====================================================  ============  ===========  ==========================================
+
+   The bypass rows are ``make build/tolerance/power`` in copies of the deck with three to five runs side by side, compared by ``python3 -m firma.tolerance power`` with one reference run; the last row was ``signoff sim`` of such a copy, before the deck saved its top plates. trtol = 70 is kept rather than 100 because the ramp at the same truncation limit of 100 flipped its MSB at ss, and the power bench runs at tt alone. The whole CI run's CPU time is recorded in the README.
 
 Sampling switch
 ---------------

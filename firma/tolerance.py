@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from firma.ramp import MeasurementError, crossings, log_number, read_codes, read_waves, step_volts
+from firma.ramp import (CODE_COUNT, NOMINAL_FULL_SCALE, MeasurementError, crossings, log_number, read_codes,
+                        read_waves, step_volts)
 from firma.ramp_post import WAVES, parasitic_units
 
 PLATE_WAVES = ("xadc.top_p", "xadc.top_n", "xadc.cmp_clk")
@@ -15,6 +16,8 @@ POWER_FIGURES = ("power_mw", "vdd_mw", "ref_mw", "cm_mw")
 REFERENCE_MARK = "analysis at the reference tolerance"
 LIMIT_LSB = 0.1
 LIMIT_POWER = 0.02
+# the power bench has no calibration, so its top plates are read in nominal steps, 2.4 V / 1024
+POWER_STEP = NOMINAL_FULL_SCALE / CODE_COUNT
 
 
 @dataclass
@@ -37,6 +40,8 @@ class RampRun(Run):
 @dataclass
 class PowerRun(Run):
     figures: dict = None
+    instants: np.ndarray = None
+    difference: np.ndarray = None
 
 
 def comparison_instants(time, clock):
@@ -88,21 +93,25 @@ def logic_codes(folder, name, names):
     return codes
 
 
+def read_plates(folder):
+    """Comparison instants and the top-plate difference at each, from plate_waves.txt."""
+    time, plates = read_waves(folder / "plate_waves.txt", PLATE_WAVES)
+    instants = comparison_instants(time, plates["xadc.cmp_clk"])
+    return dict(instants=instants, difference=plate_difference(time, plates, instants))
+
+
 def read_ramp(out):
     folder = run_folder(out, "ramp")
     text = read_log(folder)
-    time, plates = read_waves(folder / "plate_waves.txt", PLATE_WAVES)
-    instants = comparison_instants(time, plates["xadc.cmp_clk"])
     return RampRun(**common_figures(out, folder, text), codes=logic_codes(folder, "ramp_waves.txt", WAVES),
-                   instants=instants, difference=plate_difference(time, plates, instants),
-                   parasitic=parasitic_units(text))
+                   **read_plates(folder), parasitic=parasitic_units(text))
 
 
 def read_power(out):
     folder = run_folder(out, "power")
     text = read_log(folder)
     return PowerRun(**common_figures(out, folder, text), codes=logic_codes(folder, "power_waves.txt", POWER_WAVES),
-                    figures={name: log_number(text, name) for name in POWER_FIGURES})
+                    figures={name: log_number(text, name) for name in POWER_FIGURES}, **read_plates(folder))
 
 
 @dataclass
@@ -152,7 +161,7 @@ def compare_power(reference_out, candidate_out):
     reference = read_power(reference_out)
     candidate = read_power(candidate_out)
     check_pair(reference, candidate)
-    return reference, candidate, power_deviation(reference, candidate)
+    return reference, candidate, power_deviation(reference, candidate), agreement(reference, candidate, POWER_STEP)
 
 
 def run_lines(reference, candidate):
@@ -194,17 +203,23 @@ def report_ramp(folder, corners):
 
 def report_power(folder):
     try:
-        reference, candidate, deviation = compare_power(folder / "power_reference", folder / "power")
+        reference, candidate, deviation, result = compare_power(folder / "power_reference", folder / "power")
     except MeasurementError as error:
         print(f"power: {error}")
         return ["power"]
     held = abs(deviation) <= LIMIT_POWER
+    plates_held = result.largest_lsb <= LIMIT_LSB
     print(f"power: power_mw {reference.figures['power_mw']:.6g} and {candidate.figures['power_mw']:.6g}, "
           f"{deviation * 100:+.2f}%, {'within' if held else 'over'} {LIMIT_POWER * 100:.0f}%")
     for name in POWER_FIGURES[1:]:
         print(f"  {name}: {reference.figures[name]:.6g} and {candidate.figures[name]:.6g}")
+    print(f"  largest top-plate difference {result.largest_lsb:.4f} nominal LSB ({result.largest_mv:.4f} mV) "
+          f"at {result.at_ns:.2f} ns over {result.comparisons} comparisons, "
+          f"{'within' if plates_held else 'over'} {LIMIT_LSB} LSB; comparator clock edges moved by up to "
+          f"{result.shift_ps:.1f} ps")
     print("\n".join(run_lines(reference, candidate)))
-    return [] if held and candidate.codes == reference.codes and not failed_status(reference, candidate) else ["power"]
+    kept = held and plates_held and candidate.codes == reference.codes and not failed_status(reference, candidate)
+    return [] if kept else ["power"]
 
 
 def main(arguments):

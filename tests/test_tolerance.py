@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from firma.ramp import MeasurementError, log_number, step_volts
-from firma.tolerance import (REFERENCE_MARK, PowerRun, RampRun, agreement, compare_corner, compare_power,
-                             comparison_instants, main, plate_difference, power_deviation, read_ramp)
+from firma.tolerance import (POWER_STEP, REFERENCE_MARK, PowerRun, RampRun, agreement, compare_corner,
+                             compare_power, comparison_instants, main, plate_difference, power_deviation, read_power,
+                             read_ramp)
 
 VDD = 1.8
 EDGES = (10e-9, 30e-9, 50e-9)
@@ -21,13 +22,18 @@ def write_columns(path, time, columns):
     np.savetxt(path, table)
 
 
-def write_run(folder, offsets=(0.0, 0.0, 0.0), reference=False, code=600, parasitic=15.0, cpu=300.0):
-    folder.mkdir(parents=True)
+def write_plates(folder, offsets=(0.0, 0.0, 0.0)):
     time = np.linspace(0, 80e-9, 8001)
     difference = 0.1 + 1e6 * time
     for edge, offset in zip(EDGES, offsets):
         difference = difference + offset * (np.abs(time - edge) < 1e-9)
     write_columns(folder / "plate_waves.txt", time, (0.6 + difference / 2, 0.6 - difference / 2, clock_wave(time)))
+
+
+def write_run(folder, offsets=(0.0, 0.0, 0.0), reference=False, code=600, parasitic=15.0, cpu=300.0):
+    folder.mkdir(parents=True)
+    write_plates(folder, offsets)
+    time = np.linspace(0, 80e-9, 8001)
     valid = VDD * (time > 60e-9)
     bits = [VDD * ((code >> bit) & 1) * np.ones_like(time) for bit in range(9, -1, -1)]
     latch = np.zeros_like(time)
@@ -128,8 +134,9 @@ def test_log_number_given_once():
         log_number("", "Transient timepoints")
 
 
-def write_power_run(folder, power_mw, reference=False, codes=(300, 700, 512)):
+def write_power_run(folder, power_mw, reference=False, codes=(300, 700, 512), offsets=(0.0, 0.0, 0.0)):
     folder.mkdir(parents=True)
+    write_plates(folder, offsets)
     time = np.linspace(0, 400e-9, 4001)
     valid = np.zeros_like(time)
     data = np.zeros((10, time.size))
@@ -157,9 +164,28 @@ def test_power_deviation_either_way(pair, deviation):
 def test_power_runs_compared(tmp_path):
     reference = write_power_run(tmp_path / "power_reference", 0.301, reference=True)
     candidate = write_power_run(tmp_path / "power", 0.299)
-    reference_run, candidate_run, deviation = compare_power(reference, candidate)
+    reference_run, candidate_run, deviation, result = compare_power(reference, candidate)
     assert deviation == pytest.approx(-0.002 / 0.301)
     assert reference_run.codes == candidate_run.codes == [300, 700, 512]
+    assert result.largest_lsb == 0.0 and result.comparisons == 3
+
+
+def test_power_plates_read_in_nominal_steps(tmp_path, capsys):
+    write_power_run(tmp_path / "power_reference", 0.301, reference=True)
+    candidate = write_power_run(tmp_path / "power", 0.301, offsets=(0.0, 0.04 * POWER_STEP, 0.0))
+    assert POWER_STEP == pytest.approx(2.4 / 1024)
+    assert main(["power", str(tmp_path)]) == 0
+    assert "0.0400 nominal LSB" in capsys.readouterr().out
+    (candidate / "plate_waves.txt").unlink()
+    with pytest.raises(MeasurementError):
+        read_power(candidate)
+
+
+def test_power_comparison_fails_on_moved_plates(tmp_path, capsys):
+    write_power_run(tmp_path / "power_reference", 0.301, reference=True)
+    write_power_run(tmp_path / "power", 0.301, offsets=(0.12 * POWER_STEP, 0.0, 0.0))
+    assert main(["power", str(tmp_path)]) == 1
+    assert "over 0.1 LSB" in capsys.readouterr().out
 
 
 def test_power_comparison_fails_on_moved_codes(tmp_path, capsys):

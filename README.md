@@ -148,7 +148,7 @@ Every converter bench uses benches/board.spice: vref and vcm from sources behind
 
 The ramp bench co-simulates rtl/sar_ctrl.sv under Icarus through ngspice's d_cosim. The controller's outputs are delayed by the corner's ctrl_delay and enter kit buffers through 100 ps bridges, and cmp reaches its registers 0.35 ns late, the slow corner's net setup budget, at every corner. Because d_cosim takes part in one analysis only, p is measured inside the transient on the first conversion's MSB step, before the ramp inputs are applied at the code centres (c - 511.5) w with w = 1.2 V / (511 + p). The first conversion is this calibration and is not judged. cmp_margin_ns takes each decision where cmp crosses the level the controller reads, or, where cmp does not move, where the winning StrongARM output crosses vdd/2 plus the longest latch and buffer delay of the same run.
 
-The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step limit and a widened truncation limit (xtrtol = 30 for the ramp, whose XSPICE devices make xtrtol the one that counts, and trtol = 30 for the power bench). `make tolerance` compares the ramp's top-plate difference at every comparison instant and its codes with the same deck at the configuration's reltol = 1e-4 and no step limit, at tt, ss and ff. The block benches run at the configuration's reltol = 1e-4, and the settle bench with KLU too, which printed the same figures to the last digit at tt, ss and ff in 15% less CPU time.
+The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step limit, a widened truncation limit (xtrtol = 30 for the ramp, whose XSPICE devices make xtrtol the one that counts, and trtol = 70 for the power bench) and ngspice's device bypass, which skips the model of a device whose voltages and current moved by less than the convergence tolerance. `make tolerance` compares the ramp's top-plate difference at every comparison instant and its codes with the same deck at the configuration's reltol = 1e-4 and no step limit, at tt, ss and ff, and `make tolerance_power` does the same for the power bench at tt, with its power figure (Design failures, Whole converter, gives both comparisons). The block benches run at the configuration's reltol = 1e-4, and the settle bench with KLU too, which printed the same figures to the last digit at tt, ss and ff in 15% less CPU time.
 
 ## Layout of the repository
 
