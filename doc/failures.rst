@@ -78,6 +78,8 @@ Converter transients over the CPU budget
 
    The bypass rows are ``make build/tolerance/power`` in copies of the deck with three to five runs side by side, compared by ``python3 -m firma.tolerance power`` with one reference run; the last row was ``signoff sim`` of such a copy, before the deck saved its top plates. trtol = 70 is kept rather than 100 because the ramp at the same truncation limit of 100 flipped its MSB at ss, and the power bench runs at tt alone. The whole CI run's CPU time is recorded in the README.
 
+   With these settings, a clean-clone ``bash .ci/run`` of 6621e52, which let sign-off run eight simulations side by side on 8 cores, took 59.3 CPU-minutes, but its ramps took 5.6 to 6.2 CPU-minutes each (analysis time) and its power bench 5.4: with every core busy, the shared cache and memory slow each run. The ramps at tt, ss and ff and the power bench run four side by side, as the budget was measured, took 4.5, 4.6, 4.3 and 5.0. ``make signoff`` now runs at most four simulations side by side.
+
 Sampling switch
 ---------------
 
