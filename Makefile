@@ -6,8 +6,8 @@ LIBERTY = build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SIGNOFF = signoff
 CONFIG = signoff/firma.toml
 # sign-off runs at most four simulations side by side: with eight on 8 cores the
-# shared cache and memory made each ramp take 5.6 to 6.2 CPU-minutes, against
-# 4.3 to 4.6 with four
+# shared cache and memory made each ramp take 5.6 to 6.2 CPU-minutes, with four
+# 4.6 to 5.1 (Design failures, Whole converter)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: all rtl array gates layout png weights ramp offset crossings duty tolerance tolerance_power test pytest signoff clean FORCE

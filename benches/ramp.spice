@@ -133,7 +133,7 @@ else
   * 0.6 v common mode, and reltol = 1e-3 flipped decisions at ss. Only the
   * truncation limit is widened; xtrtol = 100 flipped the msb. bypass skips
   * the model of a device whose terminal voltages moved by less than the
-  * convergence tolerance, which most of the drivers' devices are at any
+  * convergence tolerance, as most of the drivers' devices have at any
   * instant; chgtol = 1e-12 flipped the msb, so it stays at its default
   option klu xtrtol=30 bypass=1
   tran 20p 917n 0 200p

@@ -45,21 +45,23 @@ Converter transients over the CPU budget
    That still missed the budget because every device's model was evaluated at every Newton iteration: the ramp's circuit has about 900 transistors, three quarters of them in the driver bank, whose 18 drivers sit still through most of a conversion, and the model evaluations took most of the time (still 68% in a ramp at tt with bypass and chgtol = 1e-13, from ngspice's ``rusage all``). ngspice's device bypass, off by default, skips a device whose terminal voltages and current moved by less than the convergence tolerance since its last evaluation. With ``bypass=1`` the ramp takes the same time points and iterations (32,877 points at tt against 32,811) in 37% less time, and it is kept.
 
    =====================================================  =====================  ========================================
-   Ramp setting, each with KLU, on this revision's        CPU-minutes            Against KLU at reltol = 1e-4,
-   circuits with the extracted array                      tt, ss, ff             every comparison instant and code
+   Ramp setting, each with KLU, on this revision's        CPU-minutes            Against reltol = 1e-4 with no step
+   circuits with the extracted array                      tt, ss, ff             limit, every comparison instant and code
    =====================================================  =====================  ========================================
    reltol 1e-4, no step limit (the reference)             18.4, 18.6, 16.6
    reltol 1e-4, xtrtol 30, TMAX 200 ps                    8.0, 9.9, 7.1          0.010, 0.008, 0.016 LSB, same codes
    reltol 1e-4, xtrtol 30, TMAX 200 ps, bypass (kept)     5.19, 5.21, 5.07       0.0096, 0.0104, 0.0153 LSB, same codes
    the same with chgtol 1e-13                             4.0 at tt              same codes at tt; not compared further
    the same with chgtol 1e-12                             3.0 at tt              MSB of the calibration flipped
+   the same with xtrtol 40                                4.89, 4.94, 4.72       0.0110, 0.0095, 0.0183 LSB, same codes
+   the same with xtrtol 50                                4.32, 4.63, 4.37       0.0132, 0.0182, 0.0229 LSB, same codes
    reltol 1e-4, xtrtol 20, TMAX 200 ps                    8.9, 9.0, 8.1          0.007, 0.008, 0.009 LSB, same codes
    reltol 3e-4, TMAX 200 ps                               10.6 at ss             0.007 LSB, same codes
    reltol 1e-3, TMAX 200 ps                               6.8, 7.6, 6.5          0.019, 0.012, 0.043 LSB; codes moved at ss
    reltol 1e-4, xtrtol 100, TMAX 200 ps                   7.2 at ss              64 LSB
    =====================================================  =====================  ========================================
 
-   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one; the bypass row is ``make`` of the tolerance runs and ``python3 -m firma.tolerance ramp`` in such a copy, with eight runs side by side on 8 cores, and it reads 19.3, 19.4 and 18.4 minutes for the references of the same batch. At tt alone, with two runs side by side, the ramp took 4.6 CPU-minutes with bypass and 7.3 without. p agreed within 0.03 units in every run that kept its codes.
+   These runs were ``signoff sim`` of copies of the ramp deck with the settings in its control block, with other simulations sharing the machine, so the CPU times are higher than on an idle one; the bypass row is ``make`` of the tolerance runs and ``python3 -m firma.tolerance ramp`` in such a copy, with eight runs side by side on 8 cores, and its reference is the deck's own reference branch, the default Sparse 1.3 solver at reltol = 1e-4 with no step limit (19.3, 19.4 and 18.4 CPU-minutes in that batch); the xtrtol 40 and 50 rows were compared with the same reference runs, six runs side by side. Against the reference's cmp_margin at ss, 1.231 ns, the kept setting reads 26 ps more, xtrtol 40 35 ps and xtrtol 50 79 ps, so xtrtol stays at 30, which meets the budget. At tt alone, with two runs side by side, the ramp took 4.6 CPU-minutes with bypass and 7.3 without. p agreed within 0.03 units in every run that kept its codes.
 
    The power bench has no XSPICE device, so trtol sets its truncation limit. It now saves the top plates and the comparator's clock as the ramp does, and ``make tolerance_power`` holds its top-plate difference at every comparison instant, read in nominal steps of 2.4 V / 1024, to 0.1 LSB, its codes to the reference's and its power to 2%. Against the reference, KLU-free at reltol = 1e-4 with no step limit (0.301827 mW, codes 642, 271 and 871, 29.7 CPU-minutes):
 
@@ -78,7 +80,7 @@ Converter transients over the CPU budget
 
    The bypass rows are ``make build/tolerance/power`` in copies of the deck with three to five runs side by side, compared by ``python3 -m firma.tolerance power`` with one reference run; the last row was ``signoff sim`` of such a copy, before the deck saved its top plates. trtol = 70 is kept rather than 100 because the ramp at the same truncation limit of 100 flipped its MSB at ss, and the power bench runs at tt alone. The whole CI run's CPU time is recorded in the README.
 
-   With these settings, a clean-clone ``bash .ci/run`` of 6621e52, which let sign-off run eight simulations side by side on 8 cores, took 59.3 CPU-minutes, but its ramps took 5.6 to 6.2 CPU-minutes each (analysis time) and its power bench 5.4: with every core busy, the shared cache and memory slow each run. The ramps at tt, ss and ff and the power bench run four side by side, as the budget was measured, took 4.5, 4.6, 4.3 and 5.0. ``make signoff`` now runs at most four simulations side by side.
+   With these settings, a clean-clone ``bash .ci/run`` of 6621e52, which let sign-off run eight simulations side by side on 8 cores, took 59.3 CPU-minutes, but its ramps took 5.6 to 6.2 CPU-minutes each (analysis time) and its power bench 5.4: with every core busy, the shared cache and memory slow each run. The ramps at tt, ss and ff and the power bench run four side by side, as the budget was measured, took 4.5, 4.6, 4.3 and 5.0. ``make signoff`` now runs at most four simulations side by side, and the clean-clone run of 0b80adf took 49.9 CPU-minutes in 947 s, with ramps of 4.6 to 5.1 CPU-minutes and a power bench of 4.8.
 
 Sampling switch
 ---------------

@@ -17,13 +17,13 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of revision 9686aa7 (runs of 1275320, 8d4a20b and dd86662, which differ from it only in the settle bench's solver, the structure of the measurement code and documents, gave every figure to the last digit), whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads. Rows not met or not built are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision 0b80adf, whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads. Rows not met or not built are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 | | | met |
 | ramp_corners: the same at every corner, extracted array | at most 2 LSB | 0 | 0 | 0 | met |
-| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.030 | 1.259 | 2.287 | met |
+| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 | 1.257 | 2.292 | met |
 | gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% | +1.48% | +2.26% | |
 | offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | 2, 3.5, 2, -1 and -2 LSB; 3 sigma about the mean from -6.0 to +7.8 LSB | | | |
 | settle_msb: MSB settled to 0.5 LSB, extracted array | at most 3 ns at ss | 1.83 | 2.35 | 1.58 | met |
@@ -41,7 +41,7 @@ The figures below come from one clean-clone `bash .ci/run` of revision 9686aa7 (
 
 The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at every corner, the code centres aimed at. The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together (for example 68 to 959 in the first sample and 64 to 955 in the fifth), and the second sample also reads 0.71 LSB after the endpoint fit.
 
-The power figure counts vdd, vref and vcm over three conversions after start-up (vdd 0.268 mW, vref 0.035 mW, vcm -0.001 mW). Its controller is the Yosys netlist on kit cells at transistor level, clocked straight from the clock buffer, because that netlist has no clock tree yet.
+The power figure counts vdd, vref and vcm over three conversions after start-up (0.3017 mW: vdd 0.2673 mW, vref 0.0352 mW, vcm -0.0008 mW). Its controller is the Yosys netlist on kit cells at transistor level, clocked straight from the clock buffer, because that netlist has no clock tree yet.
 
 ### Top-plate parasitic
 
@@ -49,9 +49,9 @@ The ramp calibrates p on the converter's own MSB step in its first conversion, h
 
 | p (units of the mean unit) | tt | ss | ff |
 |---|---|---|---|
-| ramp calibration | 10.44 | 8.58 | 12.56 |
+| ramp calibration | 10.44 | 8.56 | 12.56 |
 | settle bench, from step_ratio 0.49101, 0.49258, 0.48898 | 10.37 | 8.71 | 12.54 |
-| difference | 0.07 | 0.13 | 0.01 |
+| difference | 0.07 | 0.15 | 0.02 |
 | array alone, extracted (array bench of signoff/cap_array.toml) | 6.91 | 5.79 | 8.31 |
 
 The rest of p is the comparator's input pair, the sampling switch and the wiring outside the array.
@@ -101,7 +101,7 @@ The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision 9686aa7 took 1,089 s (18 minutes) of wall time on 8 cores and 79.5 CPU-minutes. Each ramp took 7.2 to 8.4 CPU-minutes (64 for the eight) and the power bench 9.1, against a budget of 6 for each converter transient and 85 for the whole run. The same figures took 88.5, 85.6 and 88.2 CPU-minutes in the runs of 1275320, 8d4a20b and dd86662, so the CPU time of a run varies by about 10% with the machine's state, and the whole run meets 85 only in some runs. The faster settings tried flip comparator decisions (Design failures, Whole converter), so the budget of 6 minutes a transient is not met and stays in signoff/pending.
+The clean-clone `bash .ci/run` of revision 0b80adf took 947 s (16 minutes) of wall time on 8 cores and 49.9 CPU-minutes, against a budget of 85 for the whole run. Its ramps took 4.6 to 5.1 CPU-minutes each in analysis (39.5 for the eight) and its power bench 4.8, against 6 for each converter transient; ngspice reads the deck and expands the kit's models in about 0.3 minutes more a run. Sign-off ran at most four simulations side by side (`make signoff`). The run before it, of 6621e52 with the same decks and eight simulations side by side, took 59.3 CPU-minutes in 747 s, with ramps of 5.6 to 6.2 CPU-minutes and a power bench of 5.4, because every core was busy. Both transients run with ngspice's device bypass, which brought them within the budget with every code and the top plates at every comparison instant kept (Design failures, Whole converter).
 
 ## Sign-off
 
