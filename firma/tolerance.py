@@ -176,6 +176,13 @@ def run_lines(reference, candidate):
     return lines
 
 
+def agreement_text(result, unit):
+    return (f"largest top-plate difference {result.largest_lsb:.4f} {unit} ({result.largest_mv:.4f} mV) "
+            f"at {result.at_ns:.2f} ns over {result.comparisons} comparisons, "
+            f"{'within' if result.largest_lsb <= LIMIT_LSB else 'over'} {LIMIT_LSB} LSB; "
+            f"comparator clock edges moved by up to {result.shift_ps:.1f} ps")
+
+
 def failed_status(*runs):
     return any(run.status not in ("", "0") for run in runs)
 
@@ -192,10 +199,7 @@ def report_ramp(folder, corners):
         held = result.largest_lsb <= LIMIT_LSB
         if not held or candidate.codes != reference.codes or failed_status(reference, candidate):
             failed.append(corner)
-        print(f"{corner}: largest top-plate difference {result.largest_lsb:.4f} LSB ({result.largest_mv:.4f} mV) "
-              f"at {result.at_ns:.2f} ns over {result.comparisons} comparisons, "
-              f"{'within' if held else 'over'} {LIMIT_LSB} LSB; comparator clock edges moved by up to "
-              f"{result.shift_ps:.1f} ps")
+        print(f"{corner}: {agreement_text(result, 'LSB')}")
         print(f"  p: {reference.parasitic:.4f} and {candidate.parasitic:.4f} units")
         print("\n".join(run_lines(reference, candidate)))
     return failed
@@ -213,10 +217,7 @@ def report_power(folder):
           f"{deviation * 100:+.2f}%, {'within' if held else 'over'} {LIMIT_POWER * 100:.0f}%")
     for name in POWER_FIGURES[1:]:
         print(f"  {name}: {reference.figures[name]:.6g} and {candidate.figures[name]:.6g}")
-    print(f"  largest top-plate difference {result.largest_lsb:.4f} nominal LSB ({result.largest_mv:.4f} mV) "
-          f"at {result.at_ns:.2f} ns over {result.comparisons} comparisons, "
-          f"{'within' if plates_held else 'over'} {LIMIT_LSB} LSB; comparator clock edges moved by up to "
-          f"{result.shift_ps:.1f} ps")
+    print(f"  {agreement_text(result, 'nominal LSB')}")
     print("\n".join(run_lines(reference, candidate)))
     kept = held and plates_held and candidate.codes == reference.codes and not failed_status(reference, candidate)
     return [] if kept else ["power"]
