@@ -101,7 +101,7 @@ The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision 0b80adf took 947 s (16 minutes) of wall time on 8 cores and 49.9 CPU-minutes, against a budget of 85 for the whole run. Its ramps took 4.6 to 5.1 CPU-minutes each in analysis (39.5 for the eight) and its power bench 4.8, against 6 for each converter transient; ngspice reads the deck and expands the kit's models in about 0.3 minutes more a run. Sign-off ran at most four simulations side by side (`make signoff`). The run before it, of 6621e52 with the same decks and eight simulations side by side, took 59.3 CPU-minutes in 747 s, with ramps of 5.6 to 6.2 CPU-minutes and a power bench of 5.4, because every core was busy. Both transients run with ngspice's device bypass, which brought them within the budget with every code and the top plates at every comparison instant kept (Design failures, Whole converter).
+The clean-clone `bash .ci/run` of revision 0b80adf took 947 s (16 minutes) of wall time on 8 cores and 49.9 CPU-minutes, against a budget of 85 for the whole run. Its ramps took 4.6 to 5.1 CPU-minutes each in analysis (39.5 for the eight) and its power bench 4.8, against 6 for each converter transient; ngspice reads the deck and expands the kit's models in about 0.3 minutes more a run. Sign-off ran at most four simulations side by side (`make signoff`). A later clean-clone run of 147c702, which changes only comments, documents and the outside-CI tolerance report, gave every figure to the last digit in 1,020 s and 53.2 CPU-minutes, with ramps of 4.9 to 5.5 CPU-minutes and a power bench of 5.4, so a run's CPU time moves by about 10% with the machine's state. The run before it, of 6621e52 with the same decks and eight simulations side by side, took 59.3 CPU-minutes in 747 s, with ramps of 5.6 to 6.2 CPU-minutes and a power bench of 5.4, because every core was busy. Both transients run with ngspice's device bypass, which brought them within the budget with every code and the top plates at every comparison instant kept (Design failures, Whole converter).
 
 ## Sign-off
 
