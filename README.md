@@ -79,7 +79,7 @@ Extracted weights at tt, in units of the side's mean unit (10.24 fF), the same o
 | ideal | 256 | 128 | 64 | 32 | 16 | 8 | 4 | 2 | 1 |
 | extracted | 255.9998 | 128.0038 | 64.0024 | 32.0029 | 16.0004 | 8.0040 | 3.9868 | 1.9982 | 1.0017 |
 
-Bit 2 is 0.013 units low because one of its units sits beside the spare. The extraction carries no wire resistance. The planted fault (tests/faults/cap_array_bit3_unit_on_bit2.patch, one unit of bit 3 strapped to bit 2) is caught by the array's LVS in every CI run.
+Bit 2 is 0.013 units low because one of its units sits beside the spare. The extraction carries no wire resistance. The planted fault (tests/cases/faults/cap_array_bit3_unit_on_bit2.patch, one unit of bit 3 strapped to bit 2) is caught by the array's LVS in every CI run.
 
 ### Crossings and duty cycle
 
@@ -162,11 +162,11 @@ The controller is verified in Icarus around the real-number model in ideal mode 
 | logic_checked: conversions checked against the model | at least 1,024 | 1,047 (1,028 and 19 after resets) |
 | logic_reset: outputs unknown after reset | at most 0 | 0 |
 
-The figures come from `signoff sim signoff/firma.toml logic --corner tt --samples 0` on revision baace3f, on the RTL, and both testbenches take 1.5 s (`make logic`). The planted fault tests/faults/sar_ctrl_d0_late.patch retimes cmp through a falling-edge register and loads D0 from it, so every code carries D1 in its last bit. `signoff run signoff/firma.toml --only faults` catches it with 522 failed checks, 513 in the self-checking bench (512 wrong codes, and one for the codes never reached) and 9 in the reset test.
+The figures come from `signoff sim signoff/firma.toml logic --corner tt --samples 0` on revision baace3f, on the RTL, and both testbenches take 1.5 s (`make logic`). The planted fault tests/cases/faults/sar_ctrl_d0_late.patch retimes cmp through a falling-edge register and loads D0 from it, so every code carries D1 in its last bit. `signoff run signoff/firma.toml --only faults` catches it with 522 failed checks, 513 in the self-checking bench (512 wrong codes, and one for the codes never reached) and 9 in the reset test.
 
 ### Planted faults
 
-Each fault is a patch in tests/faults that sign-off applies to a copy of the project, and each must fail the check named beside it.
+Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it.
 
 | Patch | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
@@ -310,4 +310,4 @@ The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step
 | signoff/ | the locked limits, the two configurations and the pending list |
 | studies/ | configurations of the runs outside CI (crossings, duty cycle, comparator offset) |
 | doc/ | the datasheet and its curves, the design review, the failure log and the layout picture |
-| tests/ | pytest tests of the measurement code, and tests/faults with the planted faults |
+| tests/ | pytest tests of the measurement code, and tests/cases/faults with the planted faults |
