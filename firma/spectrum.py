@@ -62,6 +62,42 @@ def bin_powers(codes):
     return power
 
 
+def fit_residual(codes, cycles):
+    """Mean-square residual of the least-squares sine at `cycles` periods per record, with its offset
+    (the three-parameter fit of IEEE Std 1241-2010)."""
+    angle = 2 * np.pi * cycles * np.arange(codes.size) / codes.size
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones(codes.size)])
+    solution, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    return float(np.mean((codes - basis @ solution) ** 2))
+
+
+def refuse_leakage(codes, cycles):
+    """Refuses a record whose signal leaks beyond its bin.
+
+    The frequency is fitted as well (the standard's four-parameter fit, here a search within half a
+    bin), and the record is refused when that removes more than 5% of the noise and distortion, or
+    more than 30 times what one extra fitted parameter removes from noise alone (nad / N, exceeded
+    with a probability of about 4e-8). A tone off its bin by a fraction d of a bin leaks about
+    (pi d)^2 / 3 of its power outside it."""
+    codes = codes.astype(float)
+    stated = fit_residual(codes, cycles)
+    offsets = np.linspace(-0.5, 0.5, 201)
+    residuals = [fit_residual(codes, cycles + offset) for offset in offsets]
+    low, high = offsets[max(int(np.argmin(residuals)) - 1, 0)], offsets[min(int(np.argmin(residuals)) + 1, 200)]
+    for _ in range(40):
+        left, right = low + 0.382 * (high - low), high - 0.382 * (high - low)
+        if fit_residual(codes, cycles + left) < fit_residual(codes, cycles + right):
+            high = right
+        else:
+            low = left
+    offset = (low + high) / 2
+    fitted = min(fit_residual(codes, cycles + offset), min(residuals))
+    if stated - fitted > max(0.05, 30 / codes.size) * fitted:
+        raise MeasurementError(f"the signal leaks beyond its bin {cycles}: it fits best at {cycles + offset:.4f} "
+                               f"cycles, which removes {100 * (stated - fitted) / max(stated, 1e-300):.1f}% of the "
+                               "noise and distortion, so the record is not coherent with its cycle count")
+
+
 def decibels(numerator, denominator):
     if denominator == 0:
         return math.inf
@@ -110,6 +146,8 @@ def sine_figures(codes, cycles, bits=10, harmonics=HARMONICS):
     if largest != cycles:
         raise MeasurementError(f"the largest bin is {largest}, not the signal's bin {cycles}: "
                                "the record is garbled or not coherent")
+
+    refuse_leakage(codes, cycles)
 
     signal = power[cycles]
     others = power.copy()

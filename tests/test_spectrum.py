@@ -171,6 +171,30 @@ def test_non_coherent_tone_fails():
         sine_figures(codes, CYCLES)
 
 
+@pytest.mark.parametrize("offset", [0.3, 0.01, 0.001])
+def test_tone_off_its_bin_fails(offset):
+    # the peak stays in the stated bin, so only the spread into its neighbours gives the record away;
+    # at 0.3 of a bin the figures would read an SNDR of about 11 dB
+    codes = quantize(511.5 + AMPLITUDE * np.sin(2 * np.pi * (CYCLES + offset) * np.arange(LENGTH) / LENGTH + 0.3))
+    assert int(np.argmax(bin_powers(codes))) == CYCLES
+    with pytest.raises(MeasurementError, match="leaks beyond its bin 2007"):
+        sine_figures(codes, CYCLES)
+
+
+def test_off_bin_tone_in_few_samples_fails():
+    # 7.2 cycles in 64 samples, as a short record of a free-running sine would give
+    codes = quantize(511.5 + 400 * np.sin(2 * np.pi * 7.2 * np.arange(64) / 64 + 0.3))
+    with pytest.raises(MeasurementError, match="leaks beyond its bin 7"):
+        sine_figures(codes, 7)
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_noise_beside_a_coherent_signal_is_not_leakage(seed):
+    # bins beside the signal hold noise of their own; none of twenty noisy records is refused
+    figures = sine_figures(sine_codes(noise=1.0, seed=seed), CYCLES)
+    assert figures["sndr_db"] == pytest.approx(10 * math.log10(AMPLITUDE**2 / 2 / (1 + 1 / 12)), abs=0.5)
+
+
 def test_empty_and_shaped_records_fail():
     with pytest.raises(MeasurementError, match="empty"):
         sine_figures([], 1)
