@@ -10,7 +10,7 @@ CONFIG = signoff/firma.toml
 # 4.6 to 5.1 (Design failures, Whole converter)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all rtl flow routed array gates layout png weights ramp logic curves offset crossings duty tolerance tolerance_power test pytest signoff clean FORCE
+.PHONY: all rtl flow routed array gates layout png weights ramp logic curves offset crossings duty metastability tolerance tolerance_power test pytest signoff clean FORCE
 
 all: rtl flow routed layout
 
@@ -130,6 +130,16 @@ offset:
 
 crossings: all
 	$(SIGNOFF) run studies/crossings.toml
+
+# window of late decisions and their rate at mid-scale, from three short benches at ss
+METASTABILITY = build/metastability
+
+metastability: layout
+	$(SIGNOFF) sim $(CONFIG) comparator --corner ss --samples 0 --out $(METASTABILITY)/comparator
+	$(SIGNOFF) sim $(CONFIG) comparator_noise --corner ss --samples 0 --out $(METASTABILITY)/noise
+	$(SIGNOFF) sim $(CONFIG) settle --corner ss --samples 0 --out $(METASTABILITY)/settle
+	$(PYTHON) -m firma.metastability $(METASTABILITY)/comparator/spec/comparator/ss/run.log \
+		$(METASTABILITY)/noise/spec/comparator_noise/ss/post.log $(METASTABILITY)/settle/spec/settle/ss/run.log
 
 duty: all
 	$(SIGNOFF) run studies/duty.toml
