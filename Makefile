@@ -10,7 +10,7 @@ CONFIG = signoff/firma.toml
 # 4.6 to 5.1 (Design failures, Whole converter)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all rtl flow routed array gates layout png weights ramp logic curves offset crossings duty metastability tolerance tolerance_power test pytest signoff clean FORCE
+.PHONY: all rtl flow routed array gates layout png weights ramp logic curves offset crossings duty metastability wires tolerance tolerance_power test pytest signoff clean FORCE
 
 all: rtl flow routed layout
 
@@ -130,6 +130,10 @@ offset:
 
 crossings: all
 	$(SIGNOFF) run studies/crossings.toml
+
+# msb settling with the array's routes as the kit's metal resistors, at ss and at ss and 125 C
+wires: layout
+	$(SIGNOFF) run studies/wires.toml
 
 # window of late decisions and their rate at mid-scale, from three short benches at ss
 METASTABILITY = build/metastability
