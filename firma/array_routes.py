@@ -3,7 +3,8 @@
 Coordinates are in um about the array's centre, as the layout script draws them
 before its shift. A route is a rectangle of one metal carrying current along
 its length: bit collectors (met2), row tracks (met1), top-plate straps and
-spines (met4).
+spines (met4). A row track takes its current from the middle of its
+collector, where the via between them is drawn.
 """
 
 import re
@@ -14,8 +15,6 @@ SIDES = ("p", "n")
 # the script's pin tags are 0.5 um long, at the array's lower edge for the
 # bottom plates and its upper edge for the top plates
 PIN_DEPTH = 0.5
-# the script starts each row track this far past its collector's outer edge
-TRACK_OVERLAP = 0.03
 
 
 def tcl_words(text):
@@ -199,11 +198,6 @@ def read_geometry(script):
         geometry.spine_x[side] = sum(spines[side]) / 2
         geometry.spine_width[side] = abs(spines[side][1] - spines[side][0])
     return geometry
-
-
-def track_start(geometry, side, bit):
-    """x where a row track meets its collector: the collector's centre."""
-    return geometry.collectors[(side, bit)].x
 
 
 def units_of(geometry, side, bit):
