@@ -135,6 +135,12 @@ Clock delay set by the wire estimate
 Measure at the end of the run
    A ``find ... at=`` at the last time point found nothing, which voids the run. The transient is run to 1.05 periods.
 
+Regeneration time constant read from the latch's own offset
+   A plain slope of decision time against ln(1/vin) over 100 uV to 1 uV read 46.5 ps at ss, because below about 20 uV (ss) to 490 uV (ff) the decision time stops growing. The SR latch's held state loads lp and ln unequally, which acts as an input offset that favours a change of state. The bench now times the StrongARM output with the latch in each state at 1 mV and 3 mV, solves for that offset (latch_offset_uv) and takes tau_regen_ps against ln(1/(vin + offset)), which gives 120.6 ps at ss. The same deck at reltol = 1e-6 and a 1 ps step gave the same times within 0.5 ps.
+
+Clock path stretched by the bench's own load
+   Nine comparator clock leaves on one kit clock buffer moved clock_path_ns at ss from 1.134 to 1.160 ns. Every further pair of cases has its own clkbuf_4.
+
 Capacitor array and driver bank
 -------------------------------
 
