@@ -1,6 +1,10 @@
 bootstrapped sampling switch: on-resistance, stress, droop and settling
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclock=7.692n tsample={2.5*tclock} tconversion={13*tclock}
+* the clock source's fall in the first conversion, and the input's changes 1.3 ns after it
+.param tfall={3n + tsample} tramp={tfall + 1.3n}
+* each ramp starts 6 ns ahead of the fall, over ten time constants of the source and switch
+.param ramp_slope=1e7 tlead=6n ramp_lead={ramp_slope*(tlead + 1n)}
 .include ../spice/bootstrap_switch.spice
 
 * supplies
@@ -22,7 +26,25 @@ vinput source 0 pwl(0 1.135
 + 423.5n 1.2 423.7n 0
 + 523.5n 0 523.7n 0.6
 + 623.5n 0.6 623.7n 0.3
-+ 723.5n 0.3 723.7n 0.9)
++ 723.5n 0.3 723.7n 0.9
+* then, for the turn-off delay, each level once held still and once on a
+* 10 mv/ns ramp that ends on it 1 ns after sample falls, so that the input
+* never leaves 0 to 1.2 v
++ {tramp + 8*tconversion} 0.9 {tramp + 8*tconversion + 0.2n} 0
++ {tramp + 9*tconversion} 0 {tramp + 9*tconversion + 0.2n} {0 + ramp_lead}
++ {tfall + 10*tconversion - tlead} {0 + ramp_lead} {tfall + 10*tconversion + 1n} 0
++ {tramp + 10*tconversion} 0 {tramp + 10*tconversion + 0.2n} 0.3
++ {tramp + 11*tconversion} 0.3 {tramp + 11*tconversion + 0.2n} {0.3 - ramp_lead}
++ {tfall + 12*tconversion - tlead} {0.3 - ramp_lead} {tfall + 12*tconversion + 1n} 0.3
++ {tramp + 12*tconversion} 0.3 {tramp + 12*tconversion + 0.2n} 0.6
++ {tramp + 13*tconversion} 0.6 {tramp + 13*tconversion + 0.2n} {0.6 - ramp_lead}
++ {tfall + 14*tconversion - tlead} {0.6 - ramp_lead} {tfall + 14*tconversion + 1n} 0.6
++ {tramp + 14*tconversion} 0.6 {tramp + 14*tconversion + 0.2n} 0.9
++ {tramp + 15*tconversion} 0.9 {tramp + 15*tconversion + 0.2n} {0.9 - ramp_lead}
++ {tfall + 16*tconversion - tlead} {0.9 - ramp_lead} {tfall + 16*tconversion + 1n} 0.9
++ {tramp + 16*tconversion} 0.9 {tramp + 16*tconversion + 0.2n} 1.2
++ {tramp + 17*tconversion} 1.2 {tramp + 17*tconversion + 0.2n} {1.2 - ramp_lead}
++ {tfall + 18*tconversion - tlead} {1.2 - ramp_lead} {tfall + 18*tconversion + 1n} 1.2)
 rsource source vin 50
 
 xdut vin vout sample vdd 0 bootstrap_switch
@@ -57,7 +79,7 @@ save v(vdd) v(source) v(vin) v(vout) v(sample)
 + v(xdut.pass_control) v(xdut.discharge)
 
 * the 100 ps step cap avoids a false timestep failure at the pulse period
-tran 10p 823n 0 100p
+tran 10p 1830n 0 100p
 
 let supply = mean(v(vdd))
 let period = 13 * 7.692e-9
@@ -167,6 +189,45 @@ meas tran base_0v9 find drop at=$&t_base
 meas tran load_0v9 find drop at=$&t_load
 let ron_0v9_ohm = (load_0v9 - base_0v9) / 200e-6
 
+* turn-off delay at 0, 0.3, 0.6, 0.9 and 1.2 v
+* The held value of a ramp against that of the same level held still, over the
+* pin's slope, puts the effective sampling instant after sample crosses half
+* vdd; the charge injection drops out. That instant is one tracking lag before
+* the switch opens, so the lag (pin less top plate over the slope) is added
+* back to give the turn-off delay itself.
+let toff = vector(5)
+let level = 0
+while level < 5
+  let fall_still = 10 + 2 * level
+  let fall_ramp = fall_still + 1
+  meas tran t_still when v(sample)=half fall=$&fall_still
+  meas tran t_ramp when v(sample)=half fall=$&fall_ramp
+  let t_early = t_still - 1.3e-9
+  let t_late = t_still - 0.3e-9
+  let t_held = t_still + 3e-9
+  meas tran pin_still find v(vin) at=$&t_late
+  meas tran drop_still find drop at=$&t_late
+  meas tran held_still find v(vout) at=$&t_held
+  let t_early = t_ramp - 1.3e-9
+  let t_late = t_ramp - 0.3e-9
+  let t_held = t_ramp + 3e-9
+  meas tran pin_early find v(vin) at=$&t_early
+  meas tran pin_ramp find v(vin) at=$&t_late
+  meas tran drop_ramp find drop at=$&t_late
+  meas tran held_ramp find v(vout) at=$&t_held
+  let slope = (pin_ramp - pin_early) / 1e-9
+  let pin_ramp = pin_ramp + slope * 0.3e-9
+  let effective = ((held_ramp - pin_ramp) - (held_still - pin_still)) / slope
+  let toff[level] = effective + (drop_still - drop_ramp) / slope
+  let level = level + 1
+end
+let toff_ns = toff * 1e9
+let toff_0v_ns = toff_ns[0]
+let toff_0v3_ns = toff_ns[1]
+let toff_0v6_ns = toff_ns[2]
+let toff_0v9_ns = toff_ns[3]
+let toff_1v2_ns = toff_ns[4]
+
 echo "ron_ohm = $&ron_ohm"
 echo "ron_0v_ohm = $&ron_0v_ohm"
 echo "ron_0v6_ohm = $&ron_0v6_ohm"
@@ -178,5 +239,10 @@ echo "gate_stress_ratio = $&gate_stress_ratio"
 echo "stress_body_ratio = $&stress_body_ratio"
 echo "droop_mv = $&droop_mv"
 echo "sample_error_mv = $&sample_error_mv"
+echo "toff_0v_ns = $&toff_0v_ns"
+echo "toff_0v3_ns = $&toff_0v3_ns"
+echo "toff_0v6_ns = $&toff_0v6_ns"
+echo "toff_0v9_ns = $&toff_0v9_ns"
+echo "toff_1v2_ns = $&toff_1v2_ns"
 .endc
 .end
