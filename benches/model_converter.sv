@@ -17,11 +17,13 @@ module model_converter;
   real vin_p, vin_n, slope_p, slope_n;
   real vcm, vdiff, amplitude, frequency_ghz, phase;
   real inputs[$];
-  string inputs_file, codes_file;
-  integer cycles, samples, file, status;
+  real pin_p[$], pin_n[$], pin_slope_p[$], pin_slope_n[$];
+  real row_p, row_n, row_slope_p, row_slope_n;
+  string inputs_file, pins_file, codes_file, held_file;
+  integer cycles, samples, file, held_out, status;
   integer sampled = 0;
   integer converted = 0;
-  bit sine;
+  bit sine, pinned;
 
   firma_converter converter (
       .vin_p(vin_p), .vin_n(vin_n), .slope_p(slope_p), .slope_n(slope_n), .clk(clk), .rst_n(rst_n),
@@ -38,7 +40,33 @@ module model_converter;
     end
 
     sine = $value$plusargs("sine=%d", cycles);
-    if (sine) begin
+    pinned = $value$plusargs("pins=%s", pins_file);
+    if (pinned) begin
+      // each line: vin_p, vin_n and their slopes in V/ns as one sampling begins to hold
+      file = $fopen(pins_file, "r");
+      if (file == 0) begin
+        $display("model_converter: cannot read %s", pins_file);
+        $fatal(1);
+      end
+      while (!$feof(file)) begin
+        status = $fscanf(file, "%f %f %f %f\n", row_p, row_n, row_slope_p, row_slope_n);
+        if (status == 4) begin
+          pin_p.push_back(row_p);
+          pin_n.push_back(row_n);
+          pin_slope_p.push_back(row_slope_p);
+          pin_slope_n.push_back(row_slope_n);
+        end else if (!$feof(file) || status > 0) begin
+          $display("model_converter: unreadable line in %s", pins_file);
+          $fatal(1);
+        end
+      end
+      $fclose(file);
+      samples = pin_p.size();
+      if (samples == 0) begin
+        $display("model_converter: %s holds no sampling", pins_file);
+        $fatal(1);
+      end
+    end else if (sine) begin
       if (!$value$plusargs("samples=%d", samples) || !$value$plusargs("amplitude=%f", amplitude)) begin
         $display("model_converter: a sine needs +samples and +amplitude");
         $fatal(1);
@@ -74,12 +102,22 @@ module model_converter;
     end
 
     file = $fopen(codes_file, "w");
+    held_out = $value$plusargs("held=%s", held_file) ? $fopen(held_file, "w") : 0;
     set_input();
     #(2.3 * PERIOD_NS) rst_n = 1'b1;
   end
 
   task automatic set_input();
     real t_ns, angle;
+    int index;
+    if (pinned) begin
+      index = sampled < samples ? sampled : samples - 1;
+      vin_p = pin_p[index];
+      vin_n = pin_n[index];
+      slope_p = pin_slope_p[index];
+      slope_n = pin_slope_n[index];
+      return;
+    end
     if (sine) begin
       t_ns = $realtime;
       angle = 2.0 * PI * frequency_ghz * t_ns + phase;
@@ -98,10 +136,14 @@ module model_converter;
   always @(negedge clk) if (sine) set_input();
 
   // the first fall of sample comes from reset, not from a sampling
+  // the held difference is read after the model's own update at the same edge
   always @(negedge sample) begin
     if (rst_n) begin
       sampled = sampled + 1;
-      #1 if (!sine) set_input();
+      #1;
+      if (held_out != 0 && sampled <= samples)
+        $fdisplay(held_out, "%.9e", converter.analog.held_p - converter.analog.held_n);
+      if (!sine) set_input();
     end
   end
 
@@ -111,6 +153,7 @@ module model_converter;
       converted = converted + 1;
       if (converted == samples) begin
         $fclose(file);
+        if (held_out != 0) $fclose(held_out);
         $finish;
       end
     end

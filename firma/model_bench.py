@@ -37,6 +37,11 @@ OFFSET_DRAWN_REACH = 20e-3
 OFFSET_SEED = 7
 MODEL_SEED = 11
 
+BLOCK_RUNS = ("settle", "switch", "offset", "offset_drawn", "noise", "weights", "ramp")
+# the switch deck's turn-off delay at 0, 0.3, 0.6, 0.9 and 1.2 V, and the model's names for it
+SWITCH_DELAYS = ("toff_0v_ns", "toff_0v3_ns", "toff_0v6_ns", "toff_0v9_ns", "toff_1v2_ns")
+DELAY_ARGUMENTS = ("toff_0v0", "toff_0v3", "toff_0v6", "toff_0v9", "toff_1v2")
+
 # ngspice's own messages, not measures named error1 and the like, and a
 # co-simulation image that could not be read
 ERROR = re.compile(r"^\s*error\s*(:|on\b|in\b)|unable to open", re.IGNORECASE | re.MULTILINE)
@@ -133,8 +138,8 @@ def unit_geometry(netlist):
     return sizes.pop()
 
 
-def block_runs(folder, header, netlist, corner):
-    """Every block run of the corner."""
+def block_runs(folder, header, netlist, corner, names=BLOCK_RUNS):
+    """The named block runs of the corner, every one unless told."""
     def settle():
         log = run_ngspice(folder / "settle", deck_text("benches/settle.spice", header, netlist, corner,
                                                        after=[f".param max_step={SETTLE_STEP}"]))
@@ -142,7 +147,8 @@ def block_runs(folder, header, netlist, corner):
 
     def switch():
         log = run_ngspice(folder / "switch", deck_text("benches/switch.spice", header, netlist, corner))
-        return printed(log, ("ron_0v_ohm", "ron_0v3_ohm", "ron_0v6_ohm", "ron_0v9_ohm", "ron_ohm"), "switch")
+        return printed(log, ("ron_0v_ohm", "ron_0v3_ohm", "ron_0v6_ohm", "ron_0v9_ohm", "ron_ohm",
+                             *SWITCH_DELAYS), "switch")
 
     def offset(seed=None):
         # the header's own seed stays, and ngspice warns of the second one
@@ -170,33 +176,44 @@ def block_runs(folder, header, netlist, corner):
         figures["p_units"] = ramp_post.parasitic_units(log)
         return figures
 
+    runs = {"settle": settle, "switch": switch, "offset": offset, "offset_drawn": lambda: offset(OFFSET_SEED),
+            "noise": comparator_noise, "weights": weights, "ramp": transistor_ramp}
+    unknown = set(names) - set(runs)
+    if unknown:
+        raise BenchError(f"no block run named {', '.join(sorted(unknown))}")
     # one after another: sign-off already runs several benches side by side,
     # and more simulations than that slow each of them down
-    return {"settle": settle(), "switch": switch(), "offset": offset(), "offset_drawn": offset(OFFSET_SEED),
-            "noise": comparator_noise(), "weights": weights(), "ramp": transistor_ramp()}
+    return {name: runs[name]() for name in names}
 
 
-def model_parameters(runs, netlist, corner):
+def agreement_parameters(runs, corner):
+    """The systematic terms of the corner, all that agreement mode reads."""
     settle, switch, weights = runs["settle"], runs["switch"], runs["weights"]
-    width, length = unit_geometry(netlist)
     parameters = {
         "vref": corner["vref"], "vcm": corner["vcm"], "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "p_units": 256 / settle["step_ratio"] - 511,
         "unit_ff": 0.5 * (weights["p"]["mean_unit"] + weights["n"]["mean_unit"]) * 1e15,
         "ron_0v0": switch["ron_0v_ohm"], "ron_0v3": switch["ron_0v3_ohm"], "ron_0v6": switch["ron_0v6_ohm"],
         "ron_0v9": switch["ron_0v9_ohm"], "ron_1v2": switch["ron_ohm"],
+        **{argument: switch[figure] for argument, figure in zip(DELAY_ARGUMENTS, SWITCH_DELAYS)},
         "residue_ratio": settle["residue_ratio"],
         "vref_shift_mv": settle["vref_shift_mv"], "vcm_shift_mv": settle["vcm_shift_mv"],
         "offset_mv": runs["offset"],
-        "offset_drawn_mv": runs["offset_drawn"] - runs["offset"],
-        "noise_mv": runs["noise"],
-        "unit_sigma": UNIT_MATCHING / math.sqrt(width * length),
-        "seed": MODEL_SEED,
     }
     for side in ("p", "n"):
         for bit, weight in enumerate(weights[side]["weights"]):
             parameters[f"weight_{side}{bit}"] = float(weight)
     return parameters
+
+
+def model_parameters(runs, netlist, corner):
+    width, length = unit_geometry(netlist)
+    return agreement_parameters(runs, corner) | {
+        "offset_drawn_mv": runs["offset_drawn"] - runs["offset"],
+        "noise_mv": runs["noise"],
+        "unit_sigma": UNIT_MATCHING / math.sqrt(width * length),
+        "seed": MODEL_SEED,
+    }
 
 
 def compile_model(folder):
@@ -208,10 +225,17 @@ def compile_model(folder):
     return executable
 
 
-def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None):
+def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None, pins=None):
+    """Codes of the model on DC inputs, on its own sine, or on pin voltages and slopes at each sampling.
+
+    With pins, the model's held top-plate difference of each sampling is
+    returned with the codes."""
     arguments = [f"+{key}={value:.10g}" for key, value in parameters.items()]
     arguments += [f"+mode={mode}", f"+codes={name}.codes"]
-    if inputs is not None:
+    if pins is not None:
+        np.savetxt(folder / f"{name}.pins", pins, fmt="%.12e")
+        arguments += [f"+pins={name}.pins", f"+held={name}.held"]
+    elif inputs is not None:
         np.savetxt(folder / f"{name}.inputs", inputs, fmt="%.12e")
         arguments.append(f"+inputs={name}.inputs")
     else:
@@ -222,10 +246,15 @@ def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None
     if result.returncode != 0 or "fatal" in result.stdout.lower():
         raise BenchError(f"the model's {name} run failed: {(result.stdout + result.stderr)[-800:]}")
     codes = np.loadtxt(folder / f"{name}.codes", dtype=int, ndmin=1)
-    expected = len(inputs) if inputs is not None else sine[1]
+    expected = len(pins) if pins is not None else len(inputs) if inputs is not None else sine[1]
     if codes.size != expected:
         raise BenchError(f"the model's {name} run gave {codes.size} codes, not {expected}")
-    return codes
+    if pins is None:
+        return codes
+    held = np.loadtxt(folder / f"{name}.held", dtype=float, ndmin=1)
+    if held.size != expected:
+        raise BenchError(f"the model's {name} run gave {held.size} held values, not {expected}")
+    return codes, held
 
 
 def main():

@@ -29,7 +29,9 @@ module firma_model (
   real p_units;
   real weight_p[BITS], weight_n[BITS];
   real unit_ff, temp_c;
-  real ron_ohm[5];  // at vin = 0, 0.3, 0.6, 0.9 and 1.2 V
+  // switch tables at vin = 0, 0.3, 0.6, 0.9 and 1.2 V
+  real ron_ohm[5];
+  real toff_ns[5];  // opening after sample falls through half vdd
   real residue_ratio;
   real vref_shift_v, vcm_shift_v;
   real offset_v, offset_drawn_v, noise_v;
@@ -56,24 +58,38 @@ module firma_model (
     return fallback;
   endfunction
 
-  // switch on-resistance against its input, piecewise linear over 0.3 V steps
-  function automatic real ron(real vin);
-    real position;
-    int index;
-    position = vin / 0.3;
-    if (position < 0.0) position = 0.0;
-    if (position > 4.0) position = 4.0;
-    index = int'($floor(position));
-    if (index > 3) index = 3;
-    return ron_ohm[index] + (position - index) * (ron_ohm[index+1] - ron_ohm[index]);
+  // switch tables against the input, piecewise linear over 0.3 V steps
+  function automatic real position(real vin);
+    if (vin < 0.0) return 0.0;
+    if (vin > 1.2) return 4.0;
+    return vin / 0.3;
   endfunction
 
-  // held top plate: the input one RC earlier, with the side's kT/C noise
+  function automatic int segment(real vin);
+    return (position(vin) >= 3.0) ? 3 : int'($floor(position(vin)));
+  endfunction
+
+  function automatic real ron(real vin);
+    int index;
+    index = segment(vin);
+    return ron_ohm[index] + (position(vin) - index) * (ron_ohm[index+1] - ron_ohm[index]);
+  endfunction
+
+  function automatic real toff(real vin);
+    int index;
+    index = segment(vin);
+    return toff_ns[index] + (position(vin) - index) * (toff_ns[index+1] - toff_ns[index]);
+  endfunction
+
+  // held top plate: the input at the effective sampling instant, one RC
+  // before the switch opens, with the side's kT/C noise; vin and slope are
+  // the pin's as sample falls through half vdd
   function automatic real hold(real vin, real slope, real total);
-    real tau_ns, noise;
+    real tau_ns, instant_ns, noise;
     tau_ns = ron(vin) * total * unit_ff * 1e-6;
+    instant_ns = toff(vin) - tau_ns;
     noise = (mode == PRODUCT) ? gauss() * $sqrt(BOLTZMANN * (temp_c + 273.15) / (total * unit_ff * 1e-15)) : 0.0;
-    return vin - tau_ns * slope + noise;
+    return vin + slope * instant_ns + noise;
   endfunction
 
   // lowest active bit, the one switched last; -1 before the first switching
@@ -132,6 +148,7 @@ module firma_model (
       weight_n[bit_index] = 2.0 ** bit_index;
     end
     ron_ohm = '{0.0, 0.0, 0.0, 0.0, 0.0};
+    toff_ns = '{0.0, 0.0, 0.0, 0.0, 0.0};
     residue_ratio  = 0.0;
     vref_shift_v   = 0.0;
     vcm_shift_v    = 0.0;
@@ -152,6 +169,11 @@ module firma_model (
       ron_ohm[2]    = plusarg("ron_0v6", 0.0);
       ron_ohm[3]    = plusarg("ron_0v9", 0.0);
       ron_ohm[4]    = plusarg("ron_1v2", 0.0);
+      toff_ns[0]    = plusarg("toff_0v0", 0.0);
+      toff_ns[1]    = plusarg("toff_0v3", 0.0);
+      toff_ns[2]    = plusarg("toff_0v6", 0.0);
+      toff_ns[3]    = plusarg("toff_0v9", 0.0);
+      toff_ns[4]    = plusarg("toff_1v2", 0.0);
       residue_ratio = plusarg("residue_ratio", 0.0);
       vref_shift_v  = plusarg("vref_shift_mv", 0.0) * 1e-3;
       vcm_shift_v   = plusarg("vcm_shift_mv", 0.0) * 1e-3;
