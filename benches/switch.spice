@@ -1,11 +1,15 @@
 bootstrapped sampling switch: on-resistance, stress, droop and settling
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclock=7.692n tsample={2.5*tclock} tconversion={13*tclock}
-* the clock source's fall in the first conversion, and the input's changes 1.3 ns after it
+* the clock source's fall in the first conversion, and each input change 1.3 ns after a fall
 .param tfall={3n + tsample} tramp={tfall + 1.3n}
-* each ramp starts 6 ns ahead of the fall, over ten time constants of the source and switch
+* each ramp starts 6 ns ahead of its fall, over ten time constants of the source and switch
 .param ramp_slope=1e7 tlead=6n ramp_lead={ramp_slope*(tlead + 1n)}
 .include ../spice/bootstrap_switch.spice
+.include ../spice/cap_array.spice
+.include ../spice/driver_bank.spice
+.include ../spice/comparator.spice
+.include board.spice
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -26,25 +30,7 @@ vinput source 0 pwl(0 1.135
 + 423.5n 1.2 423.7n 0
 + 523.5n 0 523.7n 0.6
 + 623.5n 0.6 623.7n 0.3
-+ 723.5n 0.3 723.7n 0.9
-* then, for the turn-off delay, each level once held still and once on a
-* 10 mv/ns ramp that ends on it 1 ns after sample falls, so that the input
-* never leaves 0 to 1.2 v
-+ {tramp + 8*tconversion} 0.9 {tramp + 8*tconversion + 0.2n} 0
-+ {tramp + 9*tconversion} 0 {tramp + 9*tconversion + 0.2n} {0 + ramp_lead}
-+ {tfall + 10*tconversion - tlead} {0 + ramp_lead} {tfall + 10*tconversion + 1n} 0
-+ {tramp + 10*tconversion} 0 {tramp + 10*tconversion + 0.2n} 0.3
-+ {tramp + 11*tconversion} 0.3 {tramp + 11*tconversion + 0.2n} {0.3 - ramp_lead}
-+ {tfall + 12*tconversion - tlead} {0.3 - ramp_lead} {tfall + 12*tconversion + 1n} 0.3
-+ {tramp + 12*tconversion} 0.3 {tramp + 12*tconversion + 0.2n} 0.6
-+ {tramp + 13*tconversion} 0.6 {tramp + 13*tconversion + 0.2n} {0.6 - ramp_lead}
-+ {tfall + 14*tconversion - tlead} {0.6 - ramp_lead} {tfall + 14*tconversion + 1n} 0.6
-+ {tramp + 14*tconversion} 0.6 {tramp + 14*tconversion + 0.2n} 0.9
-+ {tramp + 15*tconversion} 0.9 {tramp + 15*tconversion + 0.2n} {0.9 - ramp_lead}
-+ {tfall + 16*tconversion - tlead} {0.9 - ramp_lead} {tfall + 16*tconversion + 1n} 0.9
-+ {tramp + 16*tconversion} 0.9 {tramp + 16*tconversion + 0.2n} 1.2
-+ {tramp + 17*tconversion} 1.2 {tramp + 17*tconversion + 0.2n} {1.2 - ramp_lead}
-+ {tfall + 18*tconversion - tlead} {1.2 - ramp_lead} {tfall + 18*tconversion + 1n} 1.2)
++ 723.5n 0.3 723.7n 0.9)
 rsource source vin 50
 
 xdut vin vout sample vdd 0 bootstrap_switch
@@ -64,6 +50,47 @@ xload3 vout bottom sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15
 xload4 vout bottom sky130_fd_pr__cap_mim_m3_1 w=24.15 l=24.15
 cparasitic vout 0 20f
 
+* the converter's sampling network, for the turn-off delay
+* Both switches on a buffer of their own, the array with every bottom plate
+* held at vcm by its driver from the board's vcm, and the comparator in reset,
+* so the top plates track with the array's own capacitance and through the
+* drivers' vcm devices as in the converter.
+* Each level is sampled once held still and once on a 10 mv/ns ramp that
+* ends on it 1 ns after sample falls, so that the input never leaves 0 to 1.2 v.
+xvref_array vref 0 board_ref level={vref}
+xvcm_array vcm 0 board_ref level={vcm}
+xdriver_array clock 0 0 vdd vdd sample_array sky130_fd_sc_hd__buf_2
+vinput_array source_array 0 pwl(0 0.9
++ {tramp} 0.9 {tramp + 0.2n} 0
++ {tramp + tconversion} 0 {tramp + tconversion + 0.2n} {0 + ramp_lead}
++ {tfall + 2*tconversion - tlead} {0 + ramp_lead} {tfall + 2*tconversion + 1n} 0
++ {tramp + 2*tconversion} 0 {tramp + 2*tconversion + 0.2n} 0.3
++ {tramp + 3*tconversion} 0.3 {tramp + 3*tconversion + 0.2n} {0.3 - ramp_lead}
++ {tfall + 4*tconversion - tlead} {0.3 - ramp_lead} {tfall + 4*tconversion + 1n} 0.3
++ {tramp + 4*tconversion} 0.3 {tramp + 4*tconversion + 0.2n} 0.6
++ {tramp + 5*tconversion} 0.6 {tramp + 5*tconversion + 0.2n} {0.6 - ramp_lead}
++ {tfall + 6*tconversion - tlead} {0.6 - ramp_lead} {tfall + 6*tconversion + 1n} 0.6
++ {tramp + 6*tconversion} 0.6 {tramp + 6*tconversion + 0.2n} 0.9
++ {tramp + 7*tconversion} 0.9 {tramp + 7*tconversion + 0.2n} {0.9 - ramp_lead}
++ {tfall + 8*tconversion - tlead} {0.9 - ramp_lead} {tfall + 8*tconversion + 1n} 0.9
++ {tramp + 8*tconversion} 0.9 {tramp + 8*tconversion + 0.2n} 1.2
++ {tramp + 9*tconversion} 1.2 {tramp + 9*tconversion + 0.2n} {1.2 - ramp_lead}
++ {tfall + 10*tconversion - tlead} {1.2 - ramp_lead} {tfall + 10*tconversion + 1n} 1.2)
+rsource_array source_array vin_array 50
+bsource_array_n source_array_n 0 v = {2*vcm} - v(source_array)
+rsource_array_n source_array_n vin_array_n 50
+xsampler_p vin_array top_p sample_array vdd 0 bootstrap_switch
+xsampler_n vin_array_n top_n sample_array vdd 0 bootstrap_switch
+cw_route_p top_p 0 5f
+cw_route_n top_n 0 5f
+xarray top_p top_n
++ bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
++ bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 0 cap_array
+xdrivers 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0
++ bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vref vcm vdd 0 driver_bank
+xcomparator top_p top_n 0 cmp_outp cmp_outn vdd 0 comparator
+
 * ron probe: 200 ua forced into the top plate late in the last five samples
 itest 0 vout pwl(0 0
 + 415.2n 0 415.3n 200u 422.0n 200u 422.1n 0
@@ -77,9 +104,12 @@ set num_threads=1
 save v(vdd) v(source) v(vin) v(vout) v(sample)
 + v(xdut.hold) v(xdut.bottom_hold) v(xdut.gate) v(xdut.boost_top) v(xdut.boost_bottom)
 + v(xdut.pass_control) v(xdut.discharge)
++ v(sample_array) v(vin_array) v(top_p)
 
 * the 100 ps step cap avoids a false timestep failure at the pulse period
-tran 10p 1830n 0 100p
+* klu: the array and drivers make the matrix large and sparse
+option klu
+tran 10p 1030n 0 100p
 
 let supply = mean(v(vdd))
 let period = 13 * 7.692e-9
@@ -194,31 +224,36 @@ let ron_0v9_ohm = (load_0v9 - base_0v9) / 200e-6
 * pin's slope, puts the effective sampling instant after sample crosses half
 * vdd; the charge injection drops out. That instant is one tracking lag before
 * the switch opens, so the lag (pin less top plate over the slope) is added
-* back to give the turn-off delay itself.
+* back to give the turn-off delay itself. The delay so found also holds the
+* bottom plates' return to vcm once the sampling current stops, which moves
+* the floating top plates back by about 0.17 ns of the input at tt.
+let plate_drop = v(top_p) - v(vin_array)
 let toff = vector(5)
+let lag = vector(5)
 let level = 0
 while level < 5
-  let fall_still = 10 + 2 * level
+  let fall_still = 2 + 2 * level
   let fall_ramp = fall_still + 1
-  meas tran t_still when v(sample)=half fall=$&fall_still
-  meas tran t_ramp when v(sample)=half fall=$&fall_ramp
+  meas tran t_still when v(sample_array)=half fall=$&fall_still
+  meas tran t_ramp when v(sample_array)=half fall=$&fall_ramp
   let t_early = t_still - 1.3e-9
   let t_late = t_still - 0.3e-9
   let t_held = t_still + 3e-9
-  meas tran pin_still find v(vin) at=$&t_late
-  meas tran drop_still find drop at=$&t_late
-  meas tran held_still find v(vout) at=$&t_held
+  meas tran pin_still find v(vin_array) at=$&t_late
+  meas tran drop_still find plate_drop at=$&t_late
+  meas tran held_still find v(top_p) at=$&t_held
   let t_early = t_ramp - 1.3e-9
   let t_late = t_ramp - 0.3e-9
   let t_held = t_ramp + 3e-9
-  meas tran pin_early find v(vin) at=$&t_early
-  meas tran pin_ramp find v(vin) at=$&t_late
-  meas tran drop_ramp find drop at=$&t_late
-  meas tran held_ramp find v(vout) at=$&t_held
+  meas tran pin_early find v(vin_array) at=$&t_early
+  meas tran pin_ramp find v(vin_array) at=$&t_late
+  meas tran drop_ramp find plate_drop at=$&t_late
+  meas tran held_ramp find v(top_p) at=$&t_held
   let slope = (pin_ramp - pin_early) / 1e-9
   let pin_ramp = pin_ramp + slope * 0.3e-9
   let effective = ((held_ramp - pin_ramp) - (held_still - pin_still)) / slope
-  let toff[level] = effective + (drop_still - drop_ramp) / slope
+  let lag[level] = (drop_still - drop_ramp) / slope
+  let toff[level] = effective + lag[level]
   let level = level + 1
 end
 let toff_ns = toff * 1e9
@@ -227,6 +262,12 @@ let toff_0v3_ns = toff_ns[1]
 let toff_0v6_ns = toff_ns[2]
 let toff_0v9_ns = toff_ns[3]
 let toff_1v2_ns = toff_ns[4]
+let lag_ns = lag * 1e9
+let lag_0v_ns = lag_ns[0]
+let lag_0v3_ns = lag_ns[1]
+let lag_0v6_ns = lag_ns[2]
+let lag_0v9_ns = lag_ns[3]
+let lag_1v2_ns = lag_ns[4]
 
 echo "ron_ohm = $&ron_ohm"
 echo "ron_0v_ohm = $&ron_0v_ohm"
@@ -244,5 +285,10 @@ echo "toff_0v3_ns = $&toff_0v3_ns"
 echo "toff_0v6_ns = $&toff_0v6_ns"
 echo "toff_0v9_ns = $&toff_0v9_ns"
 echo "toff_1v2_ns = $&toff_1v2_ns"
+echo "lag_0v_ns = $&lag_0v_ns"
+echo "lag_0v3_ns = $&lag_0v3_ns"
+echo "lag_0v6_ns = $&lag_0v6_ns"
+echo "lag_0v9_ns = $&lag_0v9_ns"
+echo "lag_1v2_ns = $&lag_1v2_ns"
 .endc
 .end
