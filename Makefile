@@ -10,7 +10,7 @@ CONFIG = signoff/firma.toml
 # 4.6 to 5.1 (Design failures, Whole converter)
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all rtl flow routed array gates layout png weights ramp logic curves offset crossings duty tolerance tolerance_power test pytest signoff clean FORCE
+.PHONY: all rtl flow routed array gates layout png weights ramp sine sine_corners sine_no_delay logic curves offset crossings duty tolerance tolerance_power test pytest signoff clean FORCE
 
 all: rtl flow routed layout
 
@@ -74,6 +74,23 @@ build/sar_ctrl_gates.spice: build/sar_ctrl_gates.v scripts/netlist_spice.py
 # whole converter at the typical corner: eight codes and their errors
 ramp: rtl layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples 0 --out build/ramp_tt
+
+# the converter and the model on a coherent sine at ss, as in CI; at tt and ff once
+# outside CI, about 12 CPU-minutes a corner; and at ss with the model's turn-off
+# delay set to zero, which the bench must catch
+sine: rtl layout
+	$(SIGNOFF) sim $(CONFIG) sine --corner ss --samples 0 --out build/sine_ss
+
+SINE_CORNERS = tt ff
+
+sine_corners: rtl layout
+	$(MAKE) -j2 $(foreach corner,$(SINE_CORNERS),build/sine_$(corner).log)
+
+build/sine_%.log: FORCE
+	$(SIGNOFF) sim $(CONFIG) sine --corner $* --samples 0 --out build/sine_$* > $@ 2>&1
+
+sine_no_delay: rtl layout
+	$(SIGNOFF) run studies/sine_no_delay.toml
 
 # controller's self-checking bench and reset test around the ideal model
 logic:
