@@ -76,7 +76,7 @@ ramp: rtl layout
 	$(SIGNOFF) sim $(CONFIG) ramp --corner tt --samples 0 --out build/ramp_tt
 
 # the converter and the model on a coherent sine at ss, as in CI; at tt and ff once
-# outside CI, about 12 CPU-minutes a corner; and at ss with the model's turn-off
+# outside CI, about 9 CPU-minutes a corner; and at ss with the model's turn-off
 # delay set to zero, which the bench must catch
 sine: rtl layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner ss --samples 0 --out build/sine_ss

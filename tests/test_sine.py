@@ -133,3 +133,12 @@ def test_largest_difference_refuses_unequal_or_garbled_records():
         largest_difference([], [])
     with pytest.raises(MeasurementError, match="not a number"):
         largest_difference([1.0, np.nan], [1.0, 2.0])
+
+
+def test_the_bench_refuses_a_run_without_its_log_or_figures(tmp_path):
+    from firma.sine_bench import measure
+    with pytest.raises(MeasurementError, match="missing"):
+        measure(tmp_path, VDD)
+    (tmp_path / "run.log").write_text("sine_hz = 4.375e6\n")
+    with pytest.raises(MeasurementError, match="sine_conversions"):
+        measure(tmp_path, VDD)
