@@ -1,4 +1,4 @@
-bootstrapped sampling switch: on-resistance, stress, droop and settling
+bootstrapped sampling switch: on-resistance, stress, droop, settling and turn-off delay
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclock=7.692n tsample={2.5*tclock} tconversion={13*tclock}
 * the clock source's fall in the first conversion, and each input change 1.3 ns after a fall
@@ -225,8 +225,9 @@ let ron_0v9_ohm = (load_0v9 - base_0v9) / 200e-6
 * vdd; the charge injection drops out. That instant is one tracking lag before
 * the switch opens, so the lag (pin less top plate over the slope) is added
 * back to give the turn-off delay itself. The delay so found also holds the
-* bottom plates' return to vcm once the sampling current stops, which moves
-* the floating top plates back by about 0.17 ns of the input at tt.
+* bottom plates' return to vcm once the sampling current stops, which the
+* floating top plates follow; against bottom plates on an ideal source the
+* held value came 0.19 ns of the input later at tt.
 let plate_drop = v(top_p) - v(vin_array)
 let toff = vector(5)
 let lag = vector(5)
@@ -236,7 +237,6 @@ while level < 5
   let fall_ramp = fall_still + 1
   meas tran t_still when v(sample_array)=half fall=$&fall_still
   meas tran t_ramp when v(sample_array)=half fall=$&fall_ramp
-  let t_early = t_still - 1.3e-9
   let t_late = t_still - 0.3e-9
   let t_held = t_still + 3e-9
   meas tran pin_still find v(vin_array) at=$&t_late
