@@ -135,8 +135,8 @@ module model_converter;
   // the sine is evaluated at every falling edge, ahead of the sample register's update
   always @(negedge clk) if (sine) set_input();
 
-  // the first fall of sample comes from reset, not from a sampling
-  // the held difference is read after the model's own update at the same edge
+  // The first fall of sample comes from reset, not from a sampling. The held
+  // difference is read after the model's own update at the same edge.
   always @(negedge sample) begin
     if (rst_n) begin
       sampled = sampled + 1;
