@@ -48,7 +48,7 @@ FLOW_RESULTS = build/flow/results/sky130hd/sar_ctrl/base
 flow: $(FLOW_RESULTS)/6_final.v
 
 $(FLOW_RESULTS)/6_final.v: rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/sar_ctrl.sdc \
-		flow/post_floorplan.tcl flow/post_cts.tcl flow/post_global_route.tcl signoff/firma.limits.toml
+		flow/post_floorplan.tcl flow/pre_cts.tcl flow/post_cts.tcl flow/post_global_route.tcl signoff/firma.limits.toml
 	flow/run.sh
 
 # routed controller at transistor level with its clock tree, for the power bench

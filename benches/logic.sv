@@ -117,14 +117,17 @@ module logic_bench;
     report();
   end
 
-  // own cycle count from the first rising edge after release
+  // own cycle count from the first rise of sample, which reset's synchroniser
+  // puts two or three rising edges after release
   always @(clk) begin
     if (rst_n === 1'b1) begin
+      #1;
       if (clk === 1'b1) begin
-        cycle = (cycle < 0 || cycle == LAST) ? 0 : cycle + 1;
+        if (cycle >= 0) cycle = (cycle == LAST) ? 0 : cycle + 1;
+        else if (sample === 1'b1) cycle = 0;
         if (cycle == 0) start_conversion();
       end
-      if (cycle >= 0) #1 check_sequence(clk, cycle);
+      if (cycle >= 0) check_sequence(clk, cycle);
     end
   end
 

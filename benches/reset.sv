@@ -10,6 +10,7 @@ module reset_bench;
   // conversions checked after each release
   localparam int AFTER_RELEASE = 3;
   localparam int SHOWN = 20;
+  localparam real NEAR_EDGE_NS = 0.05;
 
   logic clk = 1'b0;
   // unknown at power-up, as every register is
@@ -66,11 +67,12 @@ module reset_bench;
     $finish;
   endfunction
 
-  // the window holds AFTER_RELEASE codes whether or not the release edge counted
+  // The window holds AFTER_RELEASE codes whether or not the release edge
+  // counted, with the synchroniser's two edges before the first R0.
   task automatic convert_after(string case_name);
     int checked_at_release;
     checked_at_release = codes.checked;
-    repeat (AFTER_RELEASE * 13 + 3) @(posedge clk);
+    repeat (AFTER_RELEASE * 13 + 5) @(posedge clk);
     if (codes.checked - checked_at_release != AFTER_RELEASE)
       miss($sformatf("%s: %0d codes after release, expected %0d", case_name, codes.checked - checked_at_release, AFTER_RELEASE));
   endtask
@@ -140,8 +142,23 @@ module reset_bench;
     #(0.2 * PERIOD_NS) rst_n = 1'b1;
     convert_after("during valid");
 
+    // released 50 ps either side of a rising and of a falling edge
+    release_near(1'b1, -NEAR_EDGE_NS, "release before a rising edge");
+    release_near(1'b1, NEAR_EDGE_NS, "release after a rising edge");
+    release_near(1'b0, -NEAR_EDGE_NS, "release before a falling edge");
+    release_near(1'b0, NEAR_EDGE_NS, "release after a falling edge");
+
     report();
   end
+
+  task automatic release_near(bit rising, real offset_ns, string case_name);
+    @(negedge sample);
+    repeat (5) @(posedge clk);
+    #(0.3 * PERIOD_NS) rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #((rising ? PERIOD_NS : HALF_PERIOD_NS) + offset_ns) rst_n = 1'b1;
+    convert_after(case_name);
+  endtask
 
   // watchdog
   initial begin

@@ -12,6 +12,18 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 
 # library corner of the flow: the locked corner whose ctrl_delay holds there, and its extraction rules
 CORNERS = {"slow": ("ss", "max"), "fast": ("ff", "min")}
+# each timing session's figures, and how the worst over both libraries is taken
+SESSION_FIGURES = {
+    "setup_slack_ns": min,
+    "hold_slack_ns": min,
+    "recovery_slack_ns": min,
+    "removal_slack_ns": min,
+    "gate_latency_early_ns": None,
+    "gate_latency_floor_ns": None,
+    "gate_latency_late_ns": None,
+    "gate_latency_ceiling_ns": None,
+    "dec_after_act_ns": max,
+}
 
 
 def fail(message):
@@ -64,7 +76,7 @@ def slacks(corner, rules, ctrl_delay_ns, work):
     if status != 0 or re.search(r"(?m)^Error", text):
         fail(f"the {corner} timing session failed, see {log}")
     figures = {}
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in SESSION_FIGURES:
         found = re.findall(rf"(?m)^{name} = (-?\d+\.\d+)$", text)
         if len(found) != 1:
             fail(f"the {corner} timing session printed no single {name}, see {log}")
@@ -83,7 +95,9 @@ def main():
     for corner, (locked_corner, rules) in CORNERS.items():
         for name, value in slacks(corner, rules, ctrl_delay[locked_corner], work).items():
             print(f"{corner}_{name} = {value:.4f}")
-            worst[name] = min(worst.get(name, value), value)
+            pick = SESSION_FIGURES[name]
+            if pick:
+                worst[name] = pick(worst.get(name, value), value)
     for name, value in worst.items():
         print(f"{name} = {value:.4f}")
 

@@ -38,6 +38,7 @@ export CTS_ARGS = -repair_clock_nets -dont_use_dummy_load -root_buf sky130_fd_sc
 
 # timing repair against budgets that count the tree
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL = $(CONTROLLER_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(CONTROLLER_ROOT)/flow/post_cts.tcl
 export POST_GLOBAL_ROUTE_TCL = $(CONTROLLER_ROOT)/flow/post_global_route.tcl
 # repair goes on until each path has 0.2 ns to spare, which sizes up the gates between cmp

@@ -1,13 +1,39 @@
 # The tree builder puts two levels of buffers over this block's registers and
 # gives each falling-edge register an inverter of its own, which leaves the
 # outputs too late. Its root buffer is kept and the network below it rebuilt.
+# The decision registers' clock gates hang from an inverter of their own on the
+# clk port, ahead of the root buffer, with no buffer after them.
 set block [ord::get_db_block]
 set port_net [$block findNet clk]
-set root_input [$port_net getITerms]
-if {[llength $root_input] != 1} {
-  error "the clock port drives [llength $root_input] pins, not the tree's root buffer alone"
+
+# The tree builder gives every gate a copy of the inverter (gate_feed_*),
+# which are merged again below.
+proc feed_copies {block} {
+  set copies {}
+  foreach inst [$block getInsts] {
+    if {[string match gate_feed* [$inst getName]] && [regexp {__clkinv_\d+$} [[$inst getMaster] getName]]} {
+      lappend copies $inst
+    }
+  }
+  if {![llength $copies]} {
+    error "no gate_feed inverter for the clock gates"
+  }
+  return $copies
 }
-set root [[lindex $root_input 0] getInst]
+set copies [feed_copies $block]
+
+set root {}
+foreach iterm [$port_net getITerms] {
+  set inst [$iterm getInst]
+  if {$inst in $copies} continue
+  if {$root ne {} || ![regexp {__clkbuf_\d+$} [[$inst getMaster] getName]]} {
+    error "the clock port drives [[$inst getMaster] getName] [$inst getName] besides the tree's root buffer and the gates' inverter"
+  }
+  set root $inst
+}
+if {$root eq {}} {
+  error "the clock port drives no root buffer"
+}
 set root_net [[$root findITerm X] getNet]
 set here [$root getLocation]
 
@@ -30,16 +56,51 @@ proc reconnect {iterm net} {
   $iterm connect $net
 }
 
-# leaf buffers out
-foreach iterm [$root_net getITerms] {
-  set leaf [$iterm getInst]
-  if {$leaf eq $root || ![string match clkbuf_* [$leaf getName]]} continue
-  set leaf_net [driven_net X $leaf]
-  foreach sink [$leaf_net getITerms] {
-    if {[$sink getInst] ne $leaf} { reconnect $sink $root_net }
+# every buffer and delay buffer of the tree's out but its root, over the
+# registers and after the gates
+set removed 1
+while {$removed} {
+  set removed 0
+  foreach inst [$block getInsts] {
+    if {$inst eq $root || ![regexp {^(clkbuf|delaybuf)_} [$inst getName]]} continue
+    if {![regexp {__clkbuf_\d+$} [[$inst getMaster] getName]]} continue
+    set input_net [driven_net A $inst]
+    set output_net [driven_net X $inst]
+    foreach sink [$output_net getITerms] {
+      if {[$sink getInst] ne $inst} { reconnect $sink $input_net }
+    }
+    odb::dbInst_destroy $inst
+    odb::dbNet_destroy $output_net
+    set removed 1
+    break
   }
-  odb::dbInst_destroy $leaf
-  odb::dbNet_destroy $leaf_net
+}
+
+# one inverter for every gate, straight from the port, and the gates held as they are
+set copies [feed_copies $block]
+set feed_master [regsub {^sky130_fd_sc_hd__} [[[lindex $copies 0] getMaster] getName] {}]
+set feed_location [[lindex $copies 0] getLocation]
+set gate_clocks {}
+foreach copy $copies {
+  set net [driven_net Y $copy]
+  foreach sink [$net getITerms] {
+    if {[$sink getInst] ne $copy} {
+      lappend gate_clocks $sink
+      $sink disconnect
+    }
+  }
+  odb::dbInst_destroy $copy
+  odb::dbNet_destroy $net
+}
+set feed_net [add_cell $feed_master gate_feed $port_net $feed_location]
+foreach sink $gate_clocks {
+  if {![regexp {__dlclkp_\d+$} [[[$sink getInst] getMaster] getName]]} {
+    error "gate_feed drives [[$sink getInst] getName], which is no clock gate"
+  }
+  $sink connect $feed_net
+}
+foreach inst [$block getInsts] {
+  if {[$inst getName] eq "gate_feed" || [regexp {__dlclkp_\d+$} [[$inst getMaster] getName]]} { $inst setDoNotTouch 1 }
 }
 
 # The registers behind the gate that drives sample are clocked from the port

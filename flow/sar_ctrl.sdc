@@ -45,8 +45,15 @@ set_output_delay {*}$outside -clock_fall -add_delay -min $tree $sample
 set_false_path -rise_from [get_clocks clk] -through $sample -fall_to [get_clocks clk]
 set_false_path -fall_from [get_clocks clk] -through $sample -rise_to [get_clocks clk]
 
-# rst_n is asynchronous. Its release must reach every register within half a
-# period of the port, and removal against the clock is not timed.
+# rst_n is asynchronous and may change at either edge of clk. Only the
+# synchroniser's two registers take it, with a bound on its release and no
+# removal check. Every other register is reset from the synchroniser, whose
+# recovery and removal are timed, so a register left on the raw pin misses removal.
+set synchroniser [get_pins reset_sync*/RESET_B]
+if {[llength $synchroniser] != 2} {
+  error "[llength $synchroniser] reset pins of the synchroniser, not 2"
+}
 set_input_delay 0 -clock clk [get_ports rst_n]
-set_max_delay -ignore_clock_latency [expr {$period / 2}] -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+set_input_delay 0 -clock clk -clock_fall -add_delay [get_ports rst_n]
+set_max_delay -ignore_clock_latency [expr {$period / 2}] -from [get_ports rst_n] -to $synchroniser
+set_false_path -hold -from [get_ports rst_n] -to $synchroniser

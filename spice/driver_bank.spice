@@ -7,16 +7,18 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends drv_inv
 
-.subckt drv_nand3 a b c out vdd vss
-* 1.26 um: three in series pull down as fast as a 0.42 um inverter
-xn1 out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn3 mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.subckt drv_nand4 a b c d out vdd vss
+* 1.68 um: four in series pull down as fast as a 0.42 um inverter
+xn1 out a mid1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+xn2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+xn3 mid2 c mid3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
+xn4 mid3 d vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9
 * 0.84 um: rises only when a level is released, off the critical path
 xp1 out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 xp2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 xp3 out c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
-.ends drv_nand3
+xp4 out d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+.ends drv_nand4
 
 .subckt drv_nor3 a b c out vdd vss
 * 0.42 um: any one input pulls down alone
@@ -41,15 +43,18 @@ xm d g s b sky130_fd_pr__pfet_01v8 w={width} l=0.15 ad={0.29*width} as={0.29*wid
 * one bottom plate
 * actd comes two gates after act and one after the decision, so the decode
 * never sees a decision that is still moving. Each level is enabled only when
-* the last device of the level before it has turned off (g_cm_p for vcm,
-* g_ref_n for vref, g_gnd for ground).
+* the last devices of both other levels have turned off (g_cm_p for vcm,
+* g_ref_n for vref, g_gnd for ground), so a decision that arrives after act
+* hands the plate from the old level to the new one with neither on.
 * k is the bit weight over 256. Switch and buffer widths scale with k and stop
 * at 0.42 um.
 .subckt drv_level act actd ref_sel gnd_sel bot vref vcm vdd vss k=1
 
 * decode
-xnand_ref actd ref_sel g_cm_p ref_en_b vdd vss drv_nand3
-xnand_gnd actd gnd_sel g_cm_p gnd_en_b vdd vss drv_nand3
+xnand_ref actd ref_sel g_cm_p gnd_off ref_en_b vdd vss drv_nand4
+xnand_gnd actd gnd_sel g_cm_p ref_off gnd_en_b vdd vss drv_nand4
+xref_off g_ref_n ref_off vdd vss drv_inv
+xgnd_off g_gnd gnd_off vdd vss drv_inv
 xnor_cm act g_ref_n g_gnd cm_en vdd vss drv_nor3
 
 * vref gate drive, pmos on first and nmos off last
