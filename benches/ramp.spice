@@ -3,8 +3,19 @@ FIRMA ramp: whole converter with the co-simulated controller, eight DC inputs at
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8n duty=0.5
 .param tclk={1/130e6}
 .param tconv={13*tclk}
-* mid-edge of the first rising clock edge after reset, at the clock source
-.param tr0={2.1n + 2*tclk}
+* The first conversion is found from the first rise of sample, which the
+* bridge puts ctrl_delay and half its edge after R0. t0 holds that time in ns,
+* and ctrl_delay enters the sources themselves because it is written again
+* after the deck.
+bseen 0 seen i = (v(sample) > {0.5*vdd}) * (v(seen) < 1) * 1m
+cseen seen 0 1p
+rseen seen 0 1e12
+bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
+ct0 t0 0 1p
+rt0 t0 0 1e12
+* time since R0 of the first conversion, 0 until it is found
+bsince since 0 v = max(time * 1e9 - v(t0) + {(ctrl_delay + 50p) * 1e9}, 0) * (v(seen) > 0.5)
+rsince since 0 1e9
 * net setup budget of the controller's register for cmp, against the falling edge
 .param cmp_setup=0.35n
 
@@ -31,16 +42,16 @@ xadc vinp vinn vref vcm clkin clk sample cmp_en
 * settle bench. With 0.58 V across its inputs, an evaluating comparator moves
 * the difference by about 1.8 mV (1.6 units of p), and at F4 + ctrl_delay it
 * is still evaluating or just resetting at tt and ff.
-.param thold1={tr0 + 3*tclk}
-.param tarm={tr0 + 4*tclk}
+.param thold1={3*tclk*1e9}
+.param tarm={4*tclk*1e9}
 bdiff diff 0 v = v(xadc.top_p) - v(xadc.top_n)
-bhold1 0 held1 i = (time < {thold1}) * 0.1 * (v(diff) - v(held1))
+bhold1 0 held1 i = (v(since) < {thold1}) * 0.1 * (v(diff) - v(held1))
 chold1 held1 0 1p
 rhold1 held1 0 1e12
 * track until cmp_clk passes 10% of vdd after R4; frozen then latches the hold
-btrack track 0 v = max(time < {tarm}, (v(xadc.cmp_clk) < {0.1*vdd}) * (v(frozen) < 0.5))
+btrack track 0 v = max(v(since) < {tarm}, (v(xadc.cmp_clk) < {0.1*vdd}) * (v(frozen) < 0.5))
 rtrack track 0 1e9
-bfreeze 0 frozen i = (time > {tarm}) * (v(xadc.cmp_clk) > {0.1*vdd}) * (v(frozen) < 1) * 1m
+bfreeze 0 frozen i = (v(since) > {tarm}) * (v(xadc.cmp_clk) > {0.1*vdd}) * (v(frozen) < 1) * 1m
 cfrozen frozen 0 1p
 rfrozen frozen 0 1e12
 bhold2 0 held2 i = v(track) * 0.1 * (v(diff) - v(held2))
@@ -56,16 +67,16 @@ rstep step 0 1e9
 
 * eight DC inputs at code centres, one for each conversion after the calibration
 .param code1=66 code2=193 code3=320 code4=447 code5=576 code6=703 code7=830 code8=957
-.param tstep1={tr0 + 12.5*tclk + 0.3n}
-vcode code 0 pwl(0 {513 - 511.5}
-+ {tstep1} {513 - 511.5} {tstep1 + 0.2n} {code1 - 511.5}
-+ {tstep1 + tconv} {code1 - 511.5} {tstep1 + tconv + 0.2n} {code2 - 511.5}
-+ {tstep1 + 2*tconv} {code2 - 511.5} {tstep1 + 2*tconv + 0.2n} {code3 - 511.5}
-+ {tstep1 + 3*tconv} {code3 - 511.5} {tstep1 + 3*tconv + 0.2n} {code4 - 511.5}
-+ {tstep1 + 4*tconv} {code4 - 511.5} {tstep1 + 4*tconv + 0.2n} {code5 - 511.5}
-+ {tstep1 + 5*tconv} {code5 - 511.5} {tstep1 + 5*tconv + 0.2n} {code6 - 511.5}
-+ {tstep1 + 6*tconv} {code6 - 511.5} {tstep1 + 6*tconv + 0.2n} {code7 - 511.5}
-+ {tstep1 + 7*tconv} {code7 - 511.5} {tstep1 + 7*tconv + 0.2n} {code8 - 511.5})
+.param tstep1={(12.5*tclk + 0.3n)*1e9} tnext={tconv*1e9}
+bcode code 0 v = {513 - 511.5}
++ + {code1 - 513} * min(max((v(since) - {tstep1}) / 0.2, 0), 1)
++ + {code2 - code1} * min(max((v(since) - {tstep1 + tnext}) / 0.2, 0), 1)
++ + {code3 - code2} * min(max((v(since) - {tstep1 + 2*tnext}) / 0.2, 0), 1)
++ + {code4 - code3} * min(max((v(since) - {tstep1 + 3*tnext}) / 0.2, 0), 1)
++ + {code5 - code4} * min(max((v(since) - {tstep1 + 4*tnext}) / 0.2, 0), 1)
++ + {code6 - code5} * min(max((v(since) - {tstep1 + 5*tnext}) / 0.2, 0), 1)
++ + {code7 - code6} * min(max((v(since) - {tstep1 + 6*tnext}) / 0.2, 0), 1)
++ + {code8 - code7} * min(max((v(since) - {tstep1 + 7*tnext}) / 0.2, 0), 1)
 rcode code 0 1e9
 
 * 50 ohm input sources
@@ -75,7 +86,8 @@ rsource_p source_p vinp 50
 rsource_n source_n vinn 50
 
 * controller, co-simulated; its outputs reach the kit buffers ctrl_delay after the edge
-vreset reset_n 0 pwl(0 0 15.1n 0 15.3n {vdd})
+* released before the first clock edge, so the synchroniser's two edges put R0 at the third
+vreset reset_n 0 pwl(0 0 0.5n 0 0.7n {vdd})
 aclock_in [clk reset_n] [d_clk d_reset_n] clock_bridge
 .model clock_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 * cmp is unknown between 30% and 70% of vdd, and reaches the registers late by the setup budget

@@ -30,7 +30,6 @@ rinn source_n vin_n 50
 * bench's dec_after_act_ns, the larger of its two libraries, rounded up
 .param dec_late=0.3n
 .param skew_case=0
-.param dec_skew={(skew_case == 2) * dec_late - (skew_case == 1) * ctrl_delay}
 * 0 runs the aligned case alone
 .param skew_cases=1
 .csparam skew_cases={skew_cases}
@@ -41,7 +40,8 @@ rinn source_n vin_n 50
 * holds the previous conversion's 0 until it is loaded
 vsample sample_reg vss pulse(0 {vdd} 2n 100p 100p 18n 100n)
 vselect select_reg vss pulse(0 {vdd} {24n+ctrl_delay} 100p 100p 100n 200n)
-vdecide decide_reg vss pulse(0 {vdd} {24n+ctrl_delay+dec_skew} 100p 100p 100n 200n)
+* ctrl_delay is written again after the deck, so it enters the source itself rather than a .param
+vdecide decide_reg vss pulse(0 {vdd} {24n + ctrl_delay + (skew_case == 2) * dec_late - (skew_case == 1) * ctrl_delay} 100p 100p 100n 200n)
 vidle idle_reg vss dc 0
 xbuf_sample sample_reg vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_act8 select_reg vss vss vdd vdd act8 sky130_fd_sc_hd__buf_2
