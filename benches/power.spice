@@ -21,8 +21,9 @@ xclock clkin 0 board_clock period={tclk} duty=0.5 level={vdd} delay=2n
 
 * The first conversion is found from the first rise of sample; since is the
 * time after it in ns, 0 until then.
-bseen 0 seen i = (v(sample) > {0.5*vdd}) * (v(seen) < 1) * 1m
-cseen seen 0 1p
+* the latch is held off at the operating point, where it has no defined state
+bseen 0 seen i = (time > 1n) * (v(sample) > ({0.5*vdd})) * (v(seen) < 1) * 1m
+cseen seen 0 1f
 rseen seen 0 1e12
 bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
 ct0 t0 0 1p
@@ -32,10 +33,10 @@ rsince since 0 1e9
 
 * three DC inputs away from any transition, from 50 ohm sources, each set 2 ns
 * before the R0 of its conversion
-binput_p source_p 0 v = {vcm + 0.1503} + {-0.2771 - 0.1503} * min(max((v(since) - {tswitch}) / 0.2, 0), 1)
-+ + {0.4137 + 0.2771} * min(max((v(since) - {tswitch + tconv*1e9}) / 0.2, 0), 1)
-binput_n source_n 0 v = {vcm - 0.1503} - {-0.2771 - 0.1503} * min(max((v(since) - {tswitch}) / 0.2, 0), 1)
-+ - {0.4137 + 0.2771} * min(max((v(since) - {tswitch + tconv*1e9}) / 0.2, 0), 1)
+binput_p source_p 0 v = ({vcm + 0.1503}) + ({-0.2771 - 0.1503}) * min(max((v(since) - ({tswitch})) / 0.2, 0), 1)
++ + ({0.4137 + 0.2771}) * min(max((v(since) - ({tswitch + tconv*1e9})) / 0.2, 0), 1)
+binput_n source_n 0 v = ({vcm - 0.1503}) - ({-0.2771 - 0.1503}) * min(max((v(since) - ({tswitch})) / 0.2, 0), 1)
++ - ({0.4137 + 0.2771}) * min(max((v(since) - ({tswitch + tconv*1e9})) / 0.2, 0), 1)
 rsource_p source_p vinp 50
 rsource_n source_n vinn 50
 

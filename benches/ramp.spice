@@ -7,14 +7,16 @@ FIRMA ramp: whole converter with the co-simulated controller, eight DC inputs at
 * bridge puts ctrl_delay and half its edge after R0. t0 holds that time in ns,
 * and ctrl_delay enters the sources themselves because it is written again
 * after the deck.
-bseen 0 seen i = (v(sample) > {0.5*vdd}) * (v(seen) < 1) * 1m
-cseen seen 0 1p
+* the latch is held off at the operating point, where it has no defined state,
+* and the bridge holds an unknown sample at half vdd
+bseen 0 seen i = (time > 1n) * (v(sample) > ({0.7*vdd})) * (v(seen) < 1) * 1m
+cseen seen 0 1f
 rseen seen 0 1e12
 bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
 ct0 t0 0 1p
 rt0 t0 0 1e12
 * time since R0 of the first conversion, 0 until it is found
-bsince since 0 v = max(time * 1e9 - v(t0) + {(ctrl_delay + 50p) * 1e9}, 0) * (v(seen) > 0.5)
+bsince since 0 v = max(time * 1e9 - v(t0) + ({(ctrl_delay + 50p) * 1e9}), 0) * (v(seen) > 0.5)
 rsince since 0 1e9
 * net setup budget of the controller's register for cmp, against the falling edge
 .param cmp_setup=0.35n
@@ -45,13 +47,13 @@ xadc vinp vinn vref vcm clkin clk sample cmp_en
 .param thold1={3*tclk*1e9}
 .param tarm={4*tclk*1e9}
 bdiff diff 0 v = v(xadc.top_p) - v(xadc.top_n)
-bhold1 0 held1 i = (v(since) < {thold1}) * 0.1 * (v(diff) - v(held1))
+bhold1 0 held1 i = (v(since) < ({thold1})) * 0.1 * (v(diff) - v(held1))
 chold1 held1 0 1p
 rhold1 held1 0 1e12
 * track until cmp_clk passes 10% of vdd after R4; frozen then latches the hold
-btrack track 0 v = max(v(since) < {tarm}, (v(xadc.cmp_clk) < {0.1*vdd}) * (v(frozen) < 0.5))
+btrack track 0 v = max(v(since) < ({tarm}), (v(xadc.cmp_clk) < ({0.1*vdd})) * (v(frozen) < 0.5))
 rtrack track 0 1e9
-bfreeze 0 frozen i = (v(since) > {tarm}) * (v(xadc.cmp_clk) > {0.1*vdd}) * (v(frozen) < 1) * 1m
+bfreeze 0 frozen i = (v(since) > ({tarm})) * (v(xadc.cmp_clk) > ({0.1*vdd})) * (v(frozen) < 1) * 1m
 cfrozen frozen 0 1p
 rfrozen frozen 0 1e12
 bhold2 0 held2 i = v(track) * 0.1 * (v(diff) - v(held2))
@@ -68,15 +70,15 @@ rstep step 0 1e9
 * eight DC inputs at code centres, one for each conversion after the calibration
 .param code1=66 code2=193 code3=320 code4=447 code5=576 code6=703 code7=830 code8=957
 .param tstep1={(12.5*tclk + 0.3n)*1e9} tnext={tconv*1e9}
-bcode code 0 v = {513 - 511.5}
-+ + {code1 - 513} * min(max((v(since) - {tstep1}) / 0.2, 0), 1)
-+ + {code2 - code1} * min(max((v(since) - {tstep1 + tnext}) / 0.2, 0), 1)
-+ + {code3 - code2} * min(max((v(since) - {tstep1 + 2*tnext}) / 0.2, 0), 1)
-+ + {code4 - code3} * min(max((v(since) - {tstep1 + 3*tnext}) / 0.2, 0), 1)
-+ + {code5 - code4} * min(max((v(since) - {tstep1 + 4*tnext}) / 0.2, 0), 1)
-+ + {code6 - code5} * min(max((v(since) - {tstep1 + 5*tnext}) / 0.2, 0), 1)
-+ + {code7 - code6} * min(max((v(since) - {tstep1 + 6*tnext}) / 0.2, 0), 1)
-+ + {code8 - code7} * min(max((v(since) - {tstep1 + 7*tnext}) / 0.2, 0), 1)
+bcode code 0 v = ({513 - 511.5})
++ + ({code1 - 513}) * min(max((v(since) - ({tstep1})) / 0.2, 0), 1)
++ + ({code2 - code1}) * min(max((v(since) - ({tstep1 + tnext})) / 0.2, 0), 1)
++ + ({code3 - code2}) * min(max((v(since) - ({tstep1 + 2*tnext})) / 0.2, 0), 1)
++ + ({code4 - code3}) * min(max((v(since) - ({tstep1 + 3*tnext})) / 0.2, 0), 1)
++ + ({code5 - code4}) * min(max((v(since) - ({tstep1 + 4*tnext})) / 0.2, 0), 1)
++ + ({code6 - code5}) * min(max((v(since) - ({tstep1 + 5*tnext})) / 0.2, 0), 1)
++ + ({code7 - code6}) * min(max((v(since) - ({tstep1 + 6*tnext})) / 0.2, 0), 1)
++ + ({code8 - code7}) * min(max((v(since) - ({tstep1 + 7*tnext})) / 0.2, 0), 1)
 rcode code 0 1e9
 
 * 50 ohm input sources

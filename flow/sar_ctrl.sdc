@@ -45,15 +45,19 @@ set_output_delay {*}$outside -clock_fall -add_delay -min $tree $sample
 set_false_path -rise_from [get_clocks clk] -through $sample -fall_to [get_clocks clk]
 set_false_path -fall_from [get_clocks clk] -through $sample -rise_to [get_clocks clk]
 
-# rst_n is asynchronous and may change at either edge of clk. Only the
-# synchroniser's two registers take it, with a bound on its release and no
-# removal check. Every other register is reset from the synchroniser, whose
-# recovery and removal are timed, so a register left on the raw pin misses removal.
+# rst_n is asynchronous: its release may come at any time within a period of
+# either edge of clk, so a register that takes it directly misses recovery or
+# removal however the path is delayed. Only the synchroniser's two registers
+# take it, with a bound on its release and no removal check. Every other
+# register is reset from the synchroniser, whose recovery and removal are timed.
 set synchroniser [get_pins reset_sync*/RESET_B]
 if {[llength $synchroniser] != 2} {
   error "[llength $synchroniser] reset pins of the synchroniser, not 2"
 }
-set_input_delay 0 -clock clk [get_ports rst_n]
-set_input_delay 0 -clock clk -clock_fall -add_delay [get_ports rst_n]
-set_max_delay -ignore_clock_latency [expr {$period / 2}] -from [get_ports rst_n] -to $synchroniser
+set_input_delay -min 0 -clock clk [get_ports rst_n]
+set_input_delay -max $period -clock clk [get_ports rst_n]
+set_input_delay -min 0 -clock clk -clock_fall -add_delay [get_ports rst_n]
+set_input_delay -max $period -clock clk -clock_fall -add_delay [get_ports rst_n]
+# within half a period of the latest release
+set_max_delay -ignore_clock_latency [expr {1.5 * $period}] -from [get_ports rst_n] -to $synchroniser
 set_false_path -hold -from [get_ports rst_n] -to $synchroniser
