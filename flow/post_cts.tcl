@@ -76,7 +76,7 @@ while {$removed} {
   }
 }
 
-# one inverter for every gate, straight from the port, and the gates held as they are
+# one inverter for every gate, straight from the port
 set copies [feed_copies $block]
 set feed_master [regsub {^sky130_fd_sc_hd__} [[[lindex $copies 0] getMaster] getName] {}]
 set feed_location [[lindex $copies 0] getLocation]
@@ -99,8 +99,10 @@ foreach sink $gate_clocks {
   }
   $sink connect $feed_net
 }
+# Repair may buffer a gate's enable, but not the gated clocks.
 foreach inst [$block getInsts] {
-  if {[$inst getName] eq "gate_feed" || [regexp {__dlclkp_\d+$} [[$inst getMaster] getName]]} { $inst setDoNotTouch 1 }
+  if {[$inst getName] eq "gate_feed"} { $inst setDoNotTouch 1 }
+  if {[regexp {__dlclkp_\d+$} [[$inst getMaster] getName]]} { [driven_net GCLK $inst] setDoNotTouch 1 }
 }
 
 # The registers behind the gate that drives sample are clocked from the port
