@@ -83,6 +83,7 @@ module sar_ctrl (
   // and are kept out of synthesis, so cmp reaches each decision register's D
   // directly and the registers' clock is late enough for cmp and early enough
   // for the ports at every library corner.
+  // Synthesis takes the kit cells; the simulations take their function below.
 `ifdef SYNTHESIS
   (* keep *) sky130_fd_sc_hd__clkinv_16 gate_feed (.A(clk), .Y(clock_inverted));
 
