@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner, and the converter was reviewed again once it ran on transistors at typical. The tables keep each finding with its failing case, the fix taken into the design and the test or run that covers it. Nothing was eased to close a finding.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner, the converter was reviewed again once it ran on transistors at typical, and the whole project once more when every part of the specification was built. The tables keep each finding with its failing case, the fix taken into the design and the test or run that covers it. Nothing was eased to close a finding.
 
 Review of the plan
 ------------------
@@ -21,7 +21,7 @@ Findings 1 to 8 come from the review of the plan, 16 to 18 from a second reading
      - At ss the controller's selects leave 1.0 to 1.6 ns after the falling edge, so an MSB that just meets its 3 ns row is still 0.7 to 1.2 LSB off at the next decision. A controller co-simulated with no delay hides it.
      - high
      - The co-simulated outputs are delayed by ctrl_delay (0.8, 1.6 and 0.5 ns at tt, ss and ff). The comparator fires about 1.2 ns after the rising edge at ss (finding 9), so the array has the low half plus that delay. The MSB is designed to settle in 2.3 ns.
-     - ramp at every corner with ctrl_delay; settle_msb; cmp_margin; the ramps at 48% and 52% duty (``make duty``, outside CI, recorded in the README). The flow holds every output to ctrl_delay (flow_setup_slack, open at -0.019 ns after three recorded attempts).
+     - ramp at every corner with ctrl_delay; settle_msb; cmp_margin; the ramps at 48% and 52% duty (``make duty``, outside CI, recorded in the README). The flow holds every output to ctrl_delay (flow_setup_slack, met once the decision registers took gated clocks of their own, finding 19).
    * - 2
      - The model's gain left out the top-plate capacitance outside the array (comparator, switch, route), so model and transistor codes differ by 1.6 to 2.3 codes at 1.05 V.
      - high
@@ -71,7 +71,7 @@ Findings 1 to 8 come from the review of the plan, 16 to 18 from a second reading
      - The co-simulated controller accepts cmp until the falling edge, whereas the real register needs it a setup and logic budget earlier (3.5 ns after the rising edge at ss).
      - medium
      - The ramp bench delays cmp into the controller by the slow corner's net setup budget of 0.35 ns, at every corner.
-     - ramp at every corner; the flow's input constraint on cmp (flow_setup_slack, open at -0.019 ns after three recorded attempts).
+     - ramp at every corner; the flow's input constraint on cmp (flow_setup_slack, met since finding 19).
 
 Review of the converter at typical
 ----------------------------------
@@ -121,4 +121,79 @@ The converter was read again once it ran on transistors: every leaf, bench, the 
      - The flow's slow libraries at -40 C are at 1.60 V and 1.76 V, and 1.76 V is faster than the 1.71 V corner. At 1.60 V, register, tree and output buffer take 1.5 to 2.0 ns with the 5% derate, against the 1.6 ns ctrl_delay.
      - medium
      - The flow times the 1.60 V library, holds each output to ctrl_delay from clk with no buffer between register and port, and takes cmp at the high half less 0.35 ns.
-     - flow_setup_slack and flow_hold_slack. Hold is met; setup misses by 0.019 ns at the slow library and 0.008 ns at the fast one after three recorded attempts, and stays open.
+     - flow_setup_slack and flow_hold_slack. Hold was met, and setup missed by 0.019 ns at the slow library and 0.008 ns at the fast one after three recorded attempts until the fix of finding 19.
+
+Review of the built specification
+---------------------------------
+
+Every part of the specification was built when the project was reviewed again. The landed project was run from a clean clone with an empty HOME, every leaf, bench, the controller, its constraints and the model were read, and the converter was run on transistors on a coherent 4.84 MHz sine at -1 dBFS at tt and ss. Findings 26 to 30 come from a reading of the plan of the fixes against the netlists, the controller and the CPU record, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The decision registers missed setup by 0.019 ns at the slow library (cmp through an inverter and an o31ai_4 to dec[3]), and their outputs missed ctrl_delay by 0.008 ns at the fast one. One clock for registers that must be late for cmp and early for their ports cannot serve both libraries.
+     - high
+     - Each decision register takes cmp on a kit clock gate (dlclkp_2) of its own, enabled for the falling edge of its cycle, and D0 goes to data[0] on a gate of its own, so cmp reaches every D pin through no logic. The copies of dec for the next-state logic are gone, so cmp drives 10 D pins where it drove 19. data[9:1] load from dec on the tree's falling edge at F12.
+     - flow_setup_slack at both libraries (0.077 ns slow, 0.018 ns fast in the flow bench on the routed controller); logic_bench; the ramp and cmp_margin at every corner.
+   * - 20
+     - Each driver interlocked Vref and ground only against the Vcm device. A dec that reaches a driver after act turns the old decision's level on first and then hands over with both devices on, so the MSB's Vref PMOS and ground NMOS conduct together and the plate first swings the wrong way.
+     - high
+     - Each of Vref, ground and Vcm is enabled only when the last devices of both other levels are off: the Vref and ground decodes are 4-input NANDs that also take the other level's gate, inverted.
+     - settle_overlap, settle_overlap_early and settle_overlap_late (at most 100 uA) and settle_msb_early and settle_msb_late (at most 3 ns) at every corner.
+   * - 21
+     - Reset was released asynchronously to every register with recovery and removal untimed. A release near an edge that only some bits of the cycle counter see leaves it at 4 or 8, so no sampling takes place and valid strobes a code of unsampled plates. The zero-delay reset test cannot see it.
+     - medium
+     - rst_n is asserted asynchronously and released through two registers on clk. Every other register resets from them, and the flow bench times recovery and removal from them at both libraries.
+     - flow_recovery_slack and flow_removal_slack; logic_reset, with the reset test releasing reset 50 ps before and after a rising and a falling edge; the planted sar_ctrl_raw_reset fault.
+   * - 22
+     - The DC ramp never leaves a residue of microvolts, so it never times the comparator's slowest decisions. On the sine at ss, D0 decisions on residues of tens of microvolts left 0.93 ns to the registering edge, against 1.26 ns on the ramp, and no bench measured the latch's regeneration time constant.
+     - medium
+     - The comparator bench times decisions at 100 uV, 10 uV and 1 uV besides 1 mV and gives the latch's regeneration time constant, taken against the input plus the offset that the SR latch's held state adds. firma/metastability.py turns them, with the comparator's noise, into the input window whose decision misses the registering edge and the rate of such decisions at mid-scale, and the sine bench prints cmp_margin_ns.
+     - The comparator bench at every corner (comparator_delay still reads the 1 mV case); ``make metastability`` at ss, whose window and rate the README gives; cmp_margin_sine at ss.
+   * - 23
+     - On the sine the model in agreement mode differed from the transistors by up to 2 LSB, because its hold had no switch turn-off delay. The switch opens 0.24 to 0.41 ns after sample falls, linearly in vin.
+     - medium
+     - The model holds each side at the switch's effective sampling instant, vin + dvin/dt (toff(vin) - Ron(vin) C), with the turn-off delay taken from the switch bench at the corner on the converter's own sampling network (array, drivers at vcm, board vcm) and interpolated between 0, 0.3, 0.6, 0.9 and 1.2 V as Ron is.
+     - The sine bench's rows sine_held_diff (at most 0.5 LSB) and sine_code_diff (at most 1 LSB) at ss in CI, run once at tt and ff outside it; model_agreement on the ramp at every corner.
+   * - 24
+     - The extraction is capacitance only, so settle_msb leaves out the array's wires (bit 8's met2 collector of about 20 ohm, met1 row tracks of about 5 ohm, the met4 top-plate spine of about 21 ohm) against MSB drivers of 70 to 80 ohm at ss. An estimate from the layout script put the settling time constant 15 to 30% longer.
+     - medium
+     - A study runs the settle bench with the array's drawn routes as the kit's metal resistors, from the geometry of the layout script, lumped at the pins and as ladders that tap every unit. The MSB step overshoots and its tail sets the settling time, and the added resistance damps it, so the ladder settled in 2.33 ns at ss against 2.35 ns without the wires. The comparator fires 3.06 ns after act8 reaches the drivers at ss with 52% duty, a margin of 22%, so no route was widened.
+     - ``make wires`` (studies/wires.toml, outside CI), whose figures the README gives.
+   * - 25
+     - The SNDR code returned a figure (2.1 dB) for a sine record that was not coherent with its cycle count.
+     - low
+     - The sine figures are refused when fitting the frequency as well (the four-parameter fit of IEEE Std 1241-2010, searched within half a bin) removes more than 5% of the noise and distortion, or more than 30 times what one more fitted parameter removes from noise alone.
+     - Tests of known answer in tests/test_spectrum.py: tones 0.3, 0.01 and 0.001 of a bin off in 4096 samples and 7.2 cycles in 64 are refused, and twenty coherent records with 1 LSB of noise are accepted with the expected SNDR.
+   * - 26
+     - Gating the decision clocks behind the tree's root buffer would add the gate's delay to registers whose outputs need their clock within about 0.23 ns of clk at the fast library, and moving about 19 registers off the tree shifts the mean clock arrival that every port is timed from.
+     - high
+     - The gates are fed from the clk port by a kept clkinv_16 of their own, ahead of the root buffer, and the flow keeps that inverter and the gated clock nets after the tree. The flow bench prints the gated clocks' latency against both bounds: at least 0.487 ns at the slow library for cmp (0.619 ns) and at most 0.283 ns at the fast one for the ports (0.264 ns).
+     - flow_setup_slack at both libraries; the flow bench's gated latency figures.
+   * - 27
+     - dec keeps the previous conversion's bit until it is loaded, so a dec that arrives after act drives the old level first. With dec 1.6 ns late at ss the MSB settles in about 4.3 ns, and gated decision clocks alone would make dec lag act by about 0.3 ns at ss on every conversion, which no whole-converter run sees because the co-simulation delays act and dec alike.
+     - high
+     - act of each bit is launched at the same falling edge from a twin gate on the same inverter, enabled at F(11 - i) and at F12, since dec must hold at F12 while act clears. The flow bench prints the largest delay of dec after act at the ports (0.259 ns slow, 0.086 ns fast), and the settle bench takes dec early by ctrl_delay and late by 0.3 ns, that bound rounded up.
+     - settle_msb_late and settle_overlap_late at every corner; the flow bench's dec_after_act figures.
+   * - 28
+     - The constraints kept a half-period max_delay and a hold false path from rst_n, so a register left on the raw pin would pass, and a reset synchroniser moves the first conversion two periods later while the ramp deck fixed its first conversion in time.
+     - medium
+     - Only the synchroniser's two registers keep rst_n's exceptions. rst_n may arrive anywhere within a period of either edge, so no delay can repair a register left on the raw pin. The ramp, power and logic benches find the first conversion from the first rise of sample.
+     - flow_recovery_slack and flow_removal_slack; the planted sar_ctrl_raw_reset fault, caught by flow_recovery_slack; the ramp at every corner.
+   * - 29
+     - 16 conversions cannot be coherent near 4.9 MHz, and a short record compared code by code catches the missing turn-off delay only about two times in three.
+     - medium
+     - The sine bench takes 7 cycles in 16 conversions (4.375 MHz), whose samples fall at evenly spread phases, and compares the transistors' held top-plate difference with the model's held value sample by sample in LSB, besides the codes. With the turn-off delay set to zero the held difference reads 0.915 LSB at ss, and the codes still agree within 1 LSB.
+     - sine_held_diff at ss in CI; ``make sine_no_delay`` (studies/sine_no_delay.toml, outside CI), recorded in the README.
+   * - 30
+     - The sine bench at three corners, the skewed settle cases and three more drawn leaves would take CI from 75 to about 120 CPU-minutes, and the power bench already took 9.8 against its 6.
+     - medium
+     - The sine bench runs at ss in CI and at tt and ff once outside it (``make sine_corners``), the model bench runs the settle deck's aligned case alone, and the README's CPU table lists every run.
+     - The CPU time that CI prints, within 120 minutes.

@@ -21,6 +21,15 @@ Converter transient held to short steps
 Valid strobe on the first edge after reset
    valid was loaded from the cycle count alone, so the first falling edge after reset strobed a code of 0. It is now qualified by act[0], which is set only in a conversion.
 
+First conversion found at time zero
+   The ramp deck's latch that marks the first rise of sample fired at time zero, because the bridge holds an unknown sample at exactly vdd/2. It now needs a time after 1 ns and 0.7 vdd, and its capacitor is 1 fF, which lags by under a picosecond where the first cut's 1 pF lagged by 0.5 ns.
+
+Ramp held one code with a pasted parameter
+   ngspice pasted a brace parameter in a B-source as written, so {code1 - 513} * x became code1 - 513 * x and the ramp held one code. Every brace parameter inside a B-source is wrapped in parentheses.
+
+Parameter computed from the deck's own ctrl_delay
+   A .param built on ctrl_delay kept the deck's 0.8 ns, because sign-off writes ctrl_delay again after the deck. The expressions now stand in the source lines that use them. A nested ?: with -ctrl_delay was refused with "wrongly determined negation", so comparisons are multiplied instead.
+
 Whole converter
 ---------------
 
@@ -186,6 +195,12 @@ Controller image not found in a clone with capitals in its path
 Model bench over its CPU budget
    The first model bench took 7.6 CPU-minutes at tt, of which the settle deck took 1.2 and two offset searches over -40 to +40 mV took 1 more. The model needs only the settle deck's step ratio, residue and reference shift, which agree at a 20 ps step limit (step ratio to five digits, residue ratio within 2e-6, reference shift within 2 uV at tt), so it runs that deck at 20 ps. The nominal offset is searched over 5 mV of either sign and the drawn one over 20 mV, both in 0.5 mV decisions.
 
+Model two to three LSB off the transistors on a sine
+   The model held its input one RC early with no turn-off delay. A delay measured on bottom plates driven by an ideal source still left 3.0 LSB (about 0.24 ns) at ss, because once the sampling current stops the bottom plates return to vcm through their drivers and the floating top plates follow. The switch bench now measures the delay on the converter's own sampling network (array, drivers at vcm, board vcm, comparator in reset), which left 0.26 LSB on the sine at ss.
+
+Model tables refused by Icarus
+   Icarus reserves the word table, and supports neither unpacked arrays as function ports nor arrays of queues. The model reads each table through a scalar function of its own and keeps one queue a column.
+
 Controller flow
 ---------------
 
@@ -195,14 +210,26 @@ Clock back at 50% duty after global routing
 cmp through the kit's mux2
    Synthesis loaded each decision register through a mux2, which took 0.70 ns from cmp at the slow library (mux2_4 after repair) and left the cmp paths 0.24 ns short of the falling edge. With the mux2 and mux2i cells kept out of the flow, synthesis builds the same load from nand and o21ai gates, and the cmp paths met with 0.17 ns to spare at the slow library (0.09 ns after the smaller clock buffer below).
 
-Outputs over ctrl_delay at both library corners (open)
+Outputs over ctrl_delay at both library corners
    In the first cut 30 of the 31 outputs missed their budget after routing, at the slow library by 0.003 to 0.126 ns for those that come straight from a register and by 0.202 ns for sample, and at the fast library by up to 0.045 and 0.063 ns. At ss_n40C_1v60 the flow's clock tree put two buffers in every path and reached the registers' falling edge 0.72 ns after clk, and the negative-edge register with reset (dfrtn_1) took 0.85 ns or more to its port. act and dec missed most because each register also drove next-state logic, and sample, an AND of a rising-edge and a falling-edge register, lost 0.28 ns more in the AND. Behind all of it are the decision registers. cmp settles 0.35 ns before the falling edge at the port, so their clock must come late enough for cmp to pass an inverter and an o21ai and meet setup, and early enough for their own outputs to make ctrl_delay. Three attempts are recorded, each from ``python3 flow/bench.py`` on the routed layout of ``make flow``.
 
    1. One clock buffer. With clkbuf_16 as root and tree buffer the tree builder still made a root and four leaves (-0.230 ns at the slow library), because it builds an H-tree of at least two levels over this spread of registers and clusters sinks only above 200 of them. The flow now takes the leaf buffers out after the tree is built, so one clkbuf_16 drives all 36 registers and reaches their falling edge 0.41 ns after clk. Every register output then met at the slow library (act[0] by 0.077 ns) and sample missed by 0.024 ns, but the cmp paths, with 0.24 ns less clock latency, missed by up to 0.120 ns. Result: -0.120 ns at the slow library (cmp to dec[5]) and -0.017 ns at the fast one (sample).
    2. Registers at the ports drive nothing else. act, dec and data each got a copy for the next-state logic. The 64 registers on one clkbuf_16 slowed its rising edge to a 0.37 ns slew, which set back sample, and the rising-edge registers that the port budgets count from fell about 0.15 ns behind the falling-edge ones, which took as much from cmp's time. Each gate after cmp also loads two registers now. Result: -0.182 ns at the slow library (cmp to dec[4]) and -0.071 ns at the fast one (sample).
    3. Rising-edge registers on an inverted clock. With dfrtn_1 kept out of the flow, synthesis maps the falling-edge registers to dfrtp_1 behind an inverter, with about 0.09 ns less setup time and clock-to-output delay at the slow library. The flow builds the network below the root buffer itself: one clkinv_16 for the falling-edge registers, clkinv_2 and clkinv_4 for the rising-edge ones, which arrive within 0.01 ns of the falling-edge ones at both libraries, and the two registers of sample straight from the port. Repair's setup margin went from 0.05 to 0.2 ns. Result: -0.019 ns at the slow library (cmp to dec[3] through an o31ai_4) and -0.008 ns at the fast one (dec[1], with act, data, cmp_en and valid 0.003 to 0.007 ns short). sample meets by 0.286 and 0.099 ns, and every output at the slow library by 0.034 ns or more.
 
-   What is left is the decision registers' window. At the slow library cmp needs their clock about 0.6 ns after clk, and at the fast library their outputs need it under about 0.23 ns, while the clock cells' delays differ by a factor of 2.5 to 3 between the two libraries. A clock of its own for each decision register and for data, rising at the falling edge of their cycle, would let cmp reach them through no logic. Synthesis merged such a NOR of clk into the cycle decode, so it needs a cell kept apart from the logic, and it is not built. The row stays pending with the third attempt's figures.
+   What is left is the decision registers' window. At the slow library cmp needs their clock about 0.6 ns after clk, and at the fast library their outputs need it under about 0.23 ns, while the clock cells' delays differ by a factor of 2.5 to 3 between the two libraries. A clock of its own for each decision register and for data, rising at the falling edge of their cycle, would let cmp reach them through no logic. Synthesis merged such a NOR of clk into the cycle decode, so it needs a cell kept apart from the logic, and it is not built. The row stayed pending with the third attempt's figures.
+
+   The fix is that clock. A kept clkinv_16 on the clk port, ahead of the tree's root buffer, feeds one kit clock gate (dlclkp) for each decision register, a twin for its act register and one for D0, each enabled for the one falling edge of its cycle, so cmp reaches every D pin through no logic. Three cuts were taken through ``make flow`` and ``python3 flow/bench.py``.
+
+   1. clkinv_8 and dlclkp_1, with data[9:0] on one dlclkp_2 that drove ten registers at a 0.47 ns slew: -0.616 ns at the slow library and -0.187 ns at the fast one.
+   2. clkinv_16 and dlclkp_2, with a dlclkp_4 for data: -0.365 ns at the slow library. cmp drove 19 D pins (decision registers and their copies) at a 0.65 ns slew, which took 0.071 ns of cmp's setup.
+   3. The copies of dec dropped, data[9:1] loaded from dec on the falling clock of the tree, and data[0] alone on its gate: met by 0.077 ns at the slow library and 0.018 ns at the fast one.
+
+Gated clocks rebuilt by the tree builder
+   TritonCTS cloned the gates' inverter once for each gate, added delay buffers on the root net, and stopped with ODB-0370 on cells marked dont_touch. The gates are released before clock tree synthesis (flow/pre_cts.tcl), flow/post_cts.tcl removes every buffer but the root and merges the clones into one inverter on the port, and the gated clock nets are marked dont_touch afterwards. Keeping the gate instances too stopped repair from buffering an enable.
+
+Planted raw reset repaired into meeting
+   With rst_n changing only at the clock edges (an input delay of 0), hold repair put 2.7 ns of dlygate4sd3 on the planted register's raw reset pin, and it then met recovery and removal. rst_n now arrives anywhere from 0 to one period after either edge, which no delay can meet at both ends, and the synchroniser's two registers keep the only exceptions.
 
 Register copies merged by synthesis
    Yosys merged each copy of act, dec and data with the equal register at its port, and the flow then drove the port through a buffer. A keep attribute on the copies' variables kept the wires but not the registers. The falling-edge always block now carries the keep attribute, and the routed netlist holds all 64 registers.
