@@ -201,6 +201,9 @@ Model two to three LSB off the transistors on a sine
 Model tables refused by Icarus
    Icarus reserves the word table, and supports neither unpacked arrays as function ports nor arrays of queues. The model reads each table through a scalar function of its own and keeps one queue a column.
 
+Model curves stopped at their first record
+   ``make curves`` gives the model's longer records a folder relative to the project, and each Icarus run starts in that folder, so vvp could not find the compiled model. The folder is made absolute before the model is compiled.
+
 Controller flow
 ---------------
 

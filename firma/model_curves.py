@@ -38,7 +38,7 @@ def main(arguments):
     if len(arguments) != 2:
         print(__doc__, file=sys.stderr)
         return 2
-    source, out = Path(arguments[0]), Path(arguments[1])
+    source, out = Path(arguments[0]), Path(arguments[1]).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
         parameters = read_parameters(source)
