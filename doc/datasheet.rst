@@ -40,7 +40,7 @@ Pins
      - Conversion clock, 130 MHz, 48% to 52% duty cycle.
    * - rst_n
      - digital in
-     - Asynchronous reset, active low. Conversions run continuously after its release.
+     - Reset, active low, asserted asynchronously and released in step with clk through two registers. Conversions run continuously after its release, the first sampling starting two or three rising edges after it.
    * - data[9:0]
      - digital out
      - Offset-binary code of the last conversion, held for one conversion.
@@ -145,7 +145,7 @@ A code is available 13 clock periods after its sampling instant (F2), and a new 
 Characteristics
 ---------------
 
-Each figure names its source: the transistor-level schematic with the extracted capacitor array (extracted), the schematic alone (schematic), or the real-number model on parameters from the same corner's block runs (model). Unless a figure names another run, every value is from the clean-clone CI run of revision bbcaa2f, `signoff run signoff/firma.toml`.
+Each figure names its source: the transistor-level schematic with the extracted capacitor array (extracted), the schematic alone (schematic), or the real-number model on parameters from the same corner's block runs (model). Unless a figure names another run, every value is from the clean-clone CI run of revision 6f6653b, `signoff run signoff/firma.toml`.
 
 .. list-table::
    :header-rows: 1
@@ -209,9 +209,9 @@ Each figure names its source: the transistor-level schematic with the extracted 
      - extracted
    * - Offset, untrimmed
      - five mismatch samples at tt
-     - -2
+     - -3
      -
-     - 3.5
+     - 6
      - LSB
      - extracted
    * - Comparator offset, sigma
@@ -223,23 +223,23 @@ Each figure names its source: the transistor-level schematic with the extracted 
      - schematic
    * - SNDR
      - 4.9 MHz, -1 dBFS
-     - 57.97
-     - 59.74
-     - 60.11
+     - 57.77
+     - 59.50
+     - 59.78
      - dB
      - model
    * - SFDR
      - 4.9 MHz, -1 dBFS
-     - 75.5
-     - 77.3
-     - 77.3
+     - 69.9
+     - 71.0
+     - 71.0
      - dB
      - model
    * - ENOB, referred to full scale
      - 4.9 MHz, -1 dBFS
-     - 9.47
-     - 9.77
-     - 9.84
+     - 9.44
+     - 9.73
+     - 9.78
      - bit
      - model
    * - DNL, largest magnitude
@@ -263,18 +263,39 @@ Each figure names its source: the transistor-level schematic with the extracted 
      - 0
      - LSB
      - model and extracted
+   * - Model against transistors, largest held difference
+     - 4.375 MHz sine, -1 dBFS, 16 samples; tt and ff outside CI
+     - 0.242
+     - 0.242
+     - 0.309
+     - LSB
+     - model and extracted
+   * - Model against transistors on the sine, largest code difference
+     - the same sine
+     - 0
+     - 1
+     - 1
+     - LSB
+     - model and extracted
    * - MSB settling to 0.5 LSB
      -
-     - 1.58
-     - 1.83
-     - 2.35
+     - 1.60
+     - 1.84
+     - 2.36
+     - ns
+     - extracted
+   * - MSB settling to 0.5 LSB, dec8 after act8 by 0.3 ns
+     - bound of the flow's dec after act
+     - 2.07
+     - 2.07
+     - 2.59
      - ns
      - extracted
    * - vref and vcm error at the comparison instant
      - after the MSB step
      -
      - 0.141, 0.018
-     - 0.169, 0.018
+     - 0.177, 0.018
      - mV
      - extracted
    * - Comparator decision time
@@ -284,6 +305,20 @@ Each figure names its source: the transistor-level schematic with the extracted 
      - 1.046
      - ns
      - schematic
+   * - Comparator decision time
+     - 1 uV input
+     - 0.427
+     - 0.625
+     - 1.519
+     - ns
+     - schematic
+   * - Latch regeneration time constant
+     - from 100 uV to 1 uV
+     - 22.3
+     - 32.8
+     - 120.6
+     - ps
+     - schematic
    * - Comparator input-referred noise
      - estimate from .noise
      - 0.186
@@ -292,10 +327,17 @@ Each figure names its source: the transistor-level schematic with the extracted 
      - mV rms
      - schematic
    * - Decision to registering edge, less 0.35 ns setup
-     -
-     - 1.257
+     - DC ramp
+     - 1.261
      - 2.033
-     - 2.292
+     - 2.281
+     - ns
+     - extracted
+   * - Decision to registering edge, less 0.35 ns setup
+     - 4.375 MHz sine; tt and ff outside CI
+     - 1.056
+     - 1.998
+     - 2.268
      - ns
      - extracted
    * - Switch on-resistance
@@ -308,14 +350,14 @@ Each figure names its source: the transistor-level schematic with the extracted 
    * - Switch droop over 80 ns
      -
      -
-     - 0.0002
+     - 0.0010
      - 0.0020
      - mV
      - schematic
    * - Power from vdd, vref and vcm
      - tt, 10 MS/s
      -
-     - 0.512
+     - 0.503
      -
      - mW
      - schematic and extracted
@@ -327,7 +369,7 @@ Noise figures are estimates from ngspice's .noise at an operating point that sta
 Crossings and duty cycle
 ------------------------
 
-Each block's shortest bench was run once at the crossings of the operating ranges, outside CI (`make crossings`, revision 01f31e6, the switch on 4d757b4), whose leaves this revision keeps. The switch and settle decks have since gained measurements for the model, and their earlier figures at tt, ss and ff are unchanged in the CI run. The settle bench holds the extracted array and every other figure is from the schematic.
+Each block's shortest bench was run once at the crossings of the operating ranges, outside CI (`signoff run studies/crossings.toml` on revision 6f6653b). The settle bench holds the extracted array, and every other figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -341,21 +383,21 @@ Each block's shortest bench was run once at the crossings of the operating range
      - ff, res and cap high
    * - MSB settling to 0.5 LSB (ns)
      - at most 3
-     - 2.14
-     - 1.64
-     - 2.15
-     - 2.28
+     - 2.16
+     - 1.65
+     - 2.16
+     - 2.29
    * - vref and vcm at the comparison instant (mV)
      - at most 1
-     - 0.100, 0.012
-     - 0.009, 0.012
-     - 0.043, 0.003
-     - 0.055, 0.022
+     - 0.107, 0.012
+     - 0.015, 0.013
+     - 0.049, 0.003
+     - 0.060, 0.022
    * - Comparator decision at 1 mV (ns)
      - at most 1.5
      - 0.659
      - 0.476
-     - 1.047
+     - 1.046
      - 0.404
    * - Comparator noise, estimate from .noise (mV rms)
      - at most 0.8
@@ -365,40 +407,40 @@ Each block's shortest bench was run once at the crossings of the operating range
      - 0.631
    * - Switch on-resistance at 1.2 V (ohm)
      - at most 150
-     - 134.2
+     - 134.1
      - 110.5
-     - 85.6
+     - 85.5
      - 91.8
    * - Switch droop over 80 ns (mV)
      - at most 0.23
-     - 0.023
+     - 0.027
      - 0.001
-     - 0.024
-     - 0.001
+     - 0.025
+     - 0.002
    * - Switch gate against either terminal, over vdd
      - at most 1.0
-     - 0.892
-     - 0.878
+     - 0.893
+     - 0.879
      - 0.873
-     - 0.897
+     - 0.898
    * - Every switch device, largest terminal pair over vdd
      - at most 1.0
-     - 1.040
+     - 1.039
+     - 1.034
      - 1.033
-     - 1.033
-     - 1.038
+     - 1.039
 
 The converter's ramp at ss with the clock at 48% and 52% duty (`make duty`, revision 0aaf4cf, extracted array, reltol = 1e-4 with no step limit) converts every code centre of the ramp exactly (66 to 957), with 1.070 and 1.388 ns between the last decision and the registering edge less the 0.35 ns setup, against at least 0.3 ns.
 
 Controller
 ----------
 
-The controller is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd and timed on its routed layout at the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate, 130 MHz at 48% duty. Each output must change within 1.6 ns (slow) and 0.5 ns (fast) of clk with no buffer between its register and the port, and cmp arrives 0.35 ns before the falling edge that registers it. The routing has no violation and hold is met (0.960 ns at the slow library, 0.292 ns at the fast one). In its self-checking testbench around the model, every code of 1,047 conversions equals the ideal transfer exactly, and no output is unknown after reset at power-up or in the middle of a conversion.
+The controller is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd and timed on its routed layout at the kit's ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate, 130 MHz at 48% duty. Each output must change within 1.6 ns (slow) and 0.5 ns (fast) of clk with no buffer between its register and the port, and cmp arrives 0.35 ns before the falling edge that registers it. Each decision register takes cmp directly on a kit clock gate of its own, fed from clk ahead of the clock tree, and rst_n is released through two registers on clk. The routing has no violation, setup is met by 0.077 ns at the slow library and 0.018 ns at the fast one, hold by 0.554 and 0.207 ns, and recovery and removal from the reset synchroniser by 1.847 and 0.228 ns at the least. A dec output reaches its port at most 0.259 ns after the act output of the same pair, and the MSB settles within 3 ns with that skew rounded up to 0.3 ns. In its self-checking testbench around the model, every code of 1,059 conversions equals the ideal transfer exactly, and no output is unknown after reset at power-up, in the middle of a conversion or with reset released 50 ps from a clock edge.
 
 Known deviations
 ----------------
 
-These rows of the specification are not met, and each stays open with its best figure:
+This row of the specification is not met, and it stays open with its best figure:
 
 .. list-table::
    :header-rows: 1
@@ -410,9 +452,6 @@ These rows of the specification are not met, and each stays open with its best f
    * - Every switch device, largest terminal pair over vdd, at most 1.0
      - 1.028, 1.033 and 1.037 at tt, ss and ff (schematic)
      - The kit buffer's own edges overshoot the rails on sample by about 55 mV, and a node held through an on-resistance overshoots by Cgd dV/dt Ron. The gate's stress against either terminal of the main switch meets its row (0.898 at most).
-   * - Controller setup slack after routing, at least 0 ns
-     - -0.019 ns (slow library), -0.008 ns (fast library)
-     - The decision registers both take cmp and drive the dec outputs. At the slow library cmp needs their clock about 0.6 ns after clk, and at the fast library the outputs need it within about 0.23 ns.
 
 Layout
 ------
@@ -425,11 +464,11 @@ The capacitor array with its dummy ring measures 168.86 x 134.40 um (22,695 um2)
 Curves
 ------
 
-The curves are drawn by firma/datasheet_plots.py. Its records were made by firma/model_curves.py on the parameters of the ss model bench run in the clean-clone CI run of revision 4836a50, and the ramp codes come from that run's three model bench runs. `make curves` does the same on fresh model bench runs. They are from the model in product mode, with unit mismatch, kT/C, the comparator's noise and its offset drawn from fixed seeds.
+The curves are drawn by firma/datasheet_plots.py. Its records were made by firma/model_curves.py on the parameters of the ss model bench run in the clean-clone CI run of revision 6f6653b, and the ramp codes come from that run's three model bench runs. `make curves` does the same on fresh model bench runs. They are from the model in product mode, with unit mismatch, kT/C, the comparator's noise and its offset drawn from fixed seeds.
 
 .. image:: spectrum_ss.png
 
-Spectrum of a 16,384-sample coherent sine at -1 dBFS and 4.9 MHz (8,029 cycles), at ss. SNDR is 60.12 dB, SFDR 77.8 dB and ENOB 9.84.
+Spectrum of a 16,384-sample coherent sine at -1 dBFS and 4.9 MHz (8,029 cycles), at ss. SNDR is 59.78 dB, SFDR 70.3 dB and ENOB 9.78.
 
 .. image:: linearity_ss.png
 
@@ -437,10 +476,10 @@ DNL and INL by code density on a slow ramp of 64 conversions a code, at ss. INL 
 
 .. image:: sndr_frequency_ss.png
 
-SNDR and SFDR against input frequency at -1 dBFS, 4,096 samples a point, at ss.
+SNDR and SFDR against input frequency at -1 dBFS, 4,096 samples a point, at ss. SFDR falls with frequency because the switch's turn-off delay changes with vin.
 
 .. image:: ramp_codes.png
 
 Codes of the converter on transistors with the extracted array and of the model in agreement mode, on the same eight inputs at code centres, at each corner.
 
-Over 20 seeds of the model's own draws at ss (unit mismatch, kT/C and comparator noise; the comparator's offset stays the one drawn on transistors), SNDR lies between 58.77 and 60.34 dB, SFDR between 67.96 and 79.62 dB, the largest DNL between 0.227 and 0.485 LSB and the largest INL between 0.292 and 0.665 LSB, each seed with 4,096 sine samples and 20 ramp conversions a code.
+Over 20 seeds of the model's own draws at ss (unit mismatch, kT/C and comparator noise; the comparator's offset stays the one drawn on transistors), SNDR lies between 58.47 and 60.06 dB, SFDR between 66.32 and 71.98 dB, the largest DNL between 0.236 and 0.485 LSB and the largest INL between 0.292 and 0.665 LSB, each seed with 4,096 sine samples and 20 ramp conversions a code.

@@ -17,41 +17,48 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of revision bbcaa2f, whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md and keep each run's log. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads, and the model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the same figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision 6f6653b, whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md and keep each run's log. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads, and the model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the same figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 | | | met |
 | ramp_corners: the same at every corner, extracted array | at most 2 LSB | 0 | 0 | 0 | met |
-| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 | 1.257 | 2.292 | met |
+| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 | 1.261 | 2.281 | met |
+| cmp_margin_sine: the same on the transistor sine | at least 0.3 ns at ss | 1.998 (outside CI) | 1.056 | 2.268 (outside CI) | met |
 | gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% | +1.48% | +2.26% | |
-| offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | 2, 3.5, 2, -1 and -2 LSB; 3 sigma about the mean from -6.0 to +7.8 LSB | | | |
-| settle_msb: MSB settled to 0.5 LSB, extracted array | at most 3 ns at ss | 1.83 | 2.35 | 1.58 | met |
-| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.141, 0.018 | 0.169, 0.010 | 0.005, 0.011 | met |
+| offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | -2, 6, 2, -2 and -3 LSB; 3 sigma about the mean from -11.1 to +11.5 LSB | | | |
+| settle_msb: MSB settled to 0.5 LSB, extracted array | at most 3 ns at ss | 1.84 | 2.36 | 1.60 | met |
+| settle_msb_early and settle_msb_late: the same with dec8 ahead of act8 by ctrl_delay and after it by 0.3 ns | at most 3 ns | 1.84, 2.07 | 2.36, 2.38 | 1.60, 2.59 | met |
+| settle_overlap, _early and _late: largest current from one level to another in the MSB drivers | at most 100 uA | 2.0e-6 in each case | 3.5e-9 in each case | 5.7e-4 in each case | met |
+| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.141, 0.018 | 0.177, 0.010 | 0.010, 0.012 | met |
 | comparator_delay: decision at 1 mV | at most 1.5 ns | 0.537 | 1.046 | 0.404 | met |
 | comparator fires after clk rises (clkb at vdd/2) | 0.55 to 2.06 ns at ss | 0.936 | 1.203 | 0.815 | |
 | comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.292 | 0.186 | 0.632 | met |
-| power: vdd, vref and vcm at 10 MS/s, routed controller | at most 1.2 mW | 0.512 | | | met |
+| power: vdd, vref and vcm at 10 MS/s, routed controller | at most 1.2 mW | 0.503 | | | met |
 | switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 79.4 | 79.5 | 95.5 | met |
-| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0002 | 0.0010 | 0.0020 | met |
+| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0010 | 0.0020 | 0.0020 | met |
 | switch_gate_stress: main switch's gate against either terminal, over vdd | at most 1.0 | 0.882 | 0.898 | 0.880 | met |
 | switch_channel_stress: every device of the switch, over vdd | at most 1.0 | 1.028 | 1.033 | 1.037 | missed after three attempts, pending |
-| sndr_model: SNDR, 4.9 MHz at -1 dBFS (model) | at least 55 dB at ss | 59.74 | 60.11 | 57.97 | met |
-| sfdr_model: SFDR (model) | at least 66 dB (stretch) | 77.3 | 77.1 | 75.5 | met |
+| sndr_model: SNDR, 4.9 MHz at -1 dBFS (model) | at least 55 dB at ss | 59.50 | 59.78 | 57.77 | met |
+| sfdr_model: SFDR (model) | at least 66 dB (stretch) | 71.0 | 70.1 | 69.9 | met |
 | dnl_model: largest DNL, extracted unit mismatch (model) | at most 0.5 LSB at ss (stretch) | 0.33 | 0.29 | 0.43 | met |
 | model_agreement: largest code difference on the ramp, model against transistors | at most 1 LSB | 0 | 0 | 0 | met |
+| sine_held_diff: largest held top-plate difference, model against transistors on the sine | at most 0.5 LSB at ss | 0.242 (outside CI) | 0.255 | 0.309 (outside CI) | met |
+| sine_code_diff: largest code difference on the sine | at most 1 LSB at ss | 1 (outside CI) | 0 | 1 (outside CI) | met |
 | logic_bench: failed checks of the controller's self-checking bench | at most 0 | 0 | | | met |
-| logic_checked: conversions checked against the model | at least 1,024 | 1,047 | | | met |
+| logic_checked: conversions checked against the model | at least 1,024 | 1,059 | | | met |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | met |
 | flow_violations: routing violations of the controller's flow | at most 0 | 0 | | | met |
-| flow_setup_slack: worst setup slack, slow and fast libraries | at least 0 ns | -0.019 (slow), -0.008 (fast) | | | missed after three attempts, pending |
-| flow_hold_slack: worst hold slack, slow and fast libraries | at least 0 ns | 0.960 (slow), 0.292 (fast) | | | met |
+| flow_setup_slack: worst setup slack, slow and fast libraries | at least 0 ns | 0.077 (slow), 0.018 (fast) | | | met |
+| flow_hold_slack: worst hold slack, slow and fast libraries | at least 0 ns | 0.554 (slow), 0.207 (fast) | | | met |
+| flow_recovery_slack: worst recovery slack from the reset synchroniser | at least 0 ns | 1.847 (slow), 3.154 (fast) | | | met |
+| flow_removal_slack: worst removal slack from the reset synchroniser | at least 0 ns | 0.554 (slow), 0.228 (fast) | | | met |
 | cap_array area, drawn with its dummy ring | at most 28,900 um2 | 22,695 | | | met |
 | cap_array weights: largest bit weight error, extracted | at most 0.1 LSB | 0.013 | 0.011 | 0.016 | met |
 
-The logic and flow rows have no corner of their own and are reported at tt. The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at every corner, the code centres aimed at. The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together (66 to 957 become 68 to 959 in the first sample and 64 to 955 in the fifth), and the second sample also reads 0.71 LSB after the endpoint fit.
+The logic and flow rows have no corner of their own and are reported at tt. The sine rows run at ss in CI, and the tt and ff figures marked outside CI come from `make sine_corners` on the same revision (Sine on transistors). The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at every corner, the code centres aimed at. The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together, and their draws differ from those of earlier revisions because the driver bank's devices, and with them the order of the mismatch draws, have changed.
 
-The power figure counts vdd, vref and vcm over three conversions after start-up (0.5118 mW: vdd 0.4774 mW, vref 0.0352 mW, vcm -0.0008 mW). Its controller is the flow's routed netlist at transistor level (Controller flow), with its clock network and each net's extracted wire capacitance to vss. Yosys's netlist of the earlier controller, which had no clock tree, no wires and 36 registers where the routed one has 64, gave 0.3017 mW in the CI run of 0b80adf.
+The power figure counts vdd, vref and vcm over three conversions after start-up (0.5029 mW: vdd 0.4685 mW, of which the controller's own supply takes 0.3050 mW, vref 0.0352 mW, vcm -0.0008 mW). Its controller is the flow's routed netlist at transistor level (Controller flow), with its clock network and each net's extracted wire capacitance to vss. The controller before its decision registers took gated clocks, with 64 registers where this one has 39 and 19 clock gates, gave 0.5118 mW in the CI run of bbcaa2f, when the bench did not yet separate the controller's supply.
 
 ### Top-plate parasitic
 
@@ -79,22 +86,35 @@ Extracted weights at tt, in units of the side's mean unit (10.24 fF), the same o
 | ideal | 256 | 128 | 64 | 32 | 16 | 8 | 4 | 2 | 1 |
 | extracted | 255.9998 | 128.0038 | 64.0024 | 32.0029 | 16.0004 | 8.0040 | 3.9868 | 1.9982 | 1.0017 |
 
-Bit 2 is 0.013 units low because one of its units sits beside the spare. The extraction carries no wire resistance. The planted fault (tests/cases/faults/cap_array_bit3_unit_on_bit2.patch, one unit of bit 3 strapped to bit 2) is caught by the array's LVS in every CI run.
+Bit 2 is 0.013 units low because one of its units sits beside the spare. The planted fault (tests/cases/faults/cap_array_bit3_unit_on_bit2.patch, one unit of bit 3 strapped to bit 2) is caught by the array's LVS in every CI run.
+
+### Array wires
+
+The extraction carries no wire resistance, so `make wires` (studies/wires.toml, outside CI) runs the settle bench with the array's drawn routes as the kit's metal resistors (res_generic_m1, m2 and m4 at the corner), placed from the geometry of layout/cap_array.tcl by firma/array_routes.py: the met2 bit collectors, the met1 row tracks and the met4 top-plate straps and spines. It runs three decks: the extracted array as it is, each route's whole resistance in series at its pins (lumped), and every route as a chain of pieces that taps each unit where it is drawn, with the extracted parasitics spread along it (ladder). Vias, the top plates' 1.2 um stubs and the route from the drivers to the array's edge, which is not drawn, are left out. Lumped at ss, bit 8's bottom plate sees 20.0 ohm and each top plate 24.9 ohm, and 33.1 and 43.1 ohm at ss and 125 C.
+
+msb_settle_ns on revision 6f6653b (SIGNOFF PASS of studies/wires.toml, interlocked drivers, extracted array):
+
+| Corner | extracted | lumped | ladder |
+|---|---|---|---|
+| ss | 2.358 | 2.229 | 2.343 |
+| ss, 125 C | 2.157 | 2.181 | 2.197 |
+
+The MSB step first overshoots by about 10 mV at 1.2 ns, and its settling time is set by the tail that follows, which the wires damp, so the ladder settles 0.6% sooner at ss and 1.9% later at 125 C. At ss with the clock at 52% duty the comparator fires 3.062 ns after act8 reaches the drivers (the low half of 3.653 ns, less ctrl_delay and the bridge and buffer, plus the comparator's fire time of 1.203 ns), 3.115 ns at 125 C. The ladder's 2.343 ns is 22% inside the 3 ns row and 23% inside that time, so no route was widened.
 
 ### Crossings and duty cycle
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, by `signoff sim studies/crossings.toml BENCH --corner CROSSING --samples 0` on revision 01f31e6 (the switch on 4d757b4), whose leaves this revision keeps. The switch and settle decks have since gained measurements for the model, and their earlier figures at tt, ss and ff are unchanged in the CI run. The settle bench holds the extracted array.
+Each block's shortest bench was run once at the crossings of the specification's ranges by `signoff run -j 2 studies/crossings.toml` (`make crossings` without its flow build) on revision 6f6653b. The settle bench holds the extracted array and the interlocked drivers, and its figure is the aligned case.
 
 | Figure | Limit | ss, 125 C | ff, 1.71 V, 125 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|---|
-| settle_msb (ns) | at most 3 | 2.14 | 1.64 | 2.15 | 2.28 |
-| settle_vref, settle_vcm (mV) | at most 1 | 0.100, 0.012 | 0.009, 0.012 | 0.043, 0.003 | 0.055, 0.022 |
-| comparator_delay (ns) | at most 1.5 | 0.659 | 0.476 | 1.047 | 0.404 |
+| settle_msb (ns) | at most 3 | 2.16 | 1.65 | 2.16 | 2.29 |
+| settle_vref, settle_vcm (mV) | at most 1 | 0.107, 0.012 | 0.015, 0.013 | 0.049, 0.003 | 0.060, 0.022 |
+| comparator_delay (ns) | at most 1.5 | 0.659 | 0.476 | 1.046 | 0.404 |
 | comparator_noise (mV) | at most 0.8 | 0.334 | 0.526 | 0.186 | 0.631 |
-| switch_ron at 1.2 V (ohm) | at most 150 | 134.2 | 110.5 | 85.6 | 91.8 |
-| switch_droop (mV) | at most 0.23 | 0.023 | 0.001 | 0.024 | 0.001 |
-| switch_gate_stress | at most 1.0 | 0.892 | 0.878 | 0.873 | 0.897 |
-| switch_channel_stress | at most 1.0 | 1.040 | 1.033 | 1.033 | 1.038 |
+| switch_ron at 1.2 V (ohm) | at most 150 | 134.1 | 110.5 | 85.5 | 91.8 |
+| switch_droop (mV) | at most 0.23 | 0.027 | 0.001 | 0.025 | 0.002 |
+| switch_gate_stress | at most 1.0 | 0.893 | 0.879 | 0.873 | 0.898 |
+| switch_channel_stress | at most 1.0 | 1.039 | 1.034 | 1.033 | 1.039 |
 
 The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 1.71 V and 125 C, and was widened from 8 to 13 um (Design failures, Sampling switch). switch_channel_stress misses at the crossings as at the corners.
 
@@ -107,11 +127,28 @@ The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 
 
 ### Offset
 
-`make offset` ran the comparator offset bench (a slow differential ramp of 0.5 mV a decision at the array-loaded inputs, the input at which the decision flips) over 30 fixed-seed mismatch samples at tt on revision 0aaf4cf. signoff gives a sigma of 6.78 mV, 2.95 LSB at w = 2.30 mV, with samples from -11.7 to +16.3 mV. The converter's offset over its five samples above has a sigma of 2.3 LSB, which five samples cannot tell from the comparator's 2.95. The array adds no offset at the first decision, which switches no capacitor, and only about 0.2 LSB through the endpoint fit (the MSB transition's sigma with 1.4% a unit). The sampling switches' charge injection differs between the sides by the threshold mismatch of two 13 um devices, a few microvolts. The comparator's own offset is therefore the converter's. The design has no trim, and the offset is reported untrimmed.
+`make offset` ran the comparator offset bench (a slow differential ramp of 0.5 mV a decision at the array-loaded inputs, the input at which the decision flips) over 30 fixed-seed mismatch samples at tt on revision 0aaf4cf. signoff gives a sigma of 6.78 mV, 2.95 LSB at w = 2.30 mV, with samples from -11.7 to +16.3 mV. The converter's offset over its five samples above has a sigma of 3.8 LSB, which five samples cannot tell from the comparator's 2.95. The array adds no offset at the first decision, which switches no capacitor, and only about 0.2 LSB through the endpoint fit (the MSB transition's sigma with 1.4% a unit). The sampling switches' charge injection differs between the sides by the threshold mismatch of two 13 um devices, a few microvolts. The comparator's own offset is therefore the converter's. The design has no trim, and the offset is reported untrimmed.
+
+### Comparator decisions on small inputs
+
+The comparator bench times decisions at 1 mV, 100 uV, 10 uV and 1 uV of either sign on the array-loaded floating inputs, with the SR latch starting opposite to the decision. The SR latch's held state loads the StrongARM's outputs unequally, which acts as an input offset in favour of a change of state. The bench solves for that offset from the StrongARM's decision time at 1 mV and 3 mV with the latch in either state (latch_offset_uv), and takes the regeneration time constant tau_regen_ps as the slope of decision time from 100 uV to 1 uV against ln(1 / (vin + offset)). A plain slope reads 46.5 ps at ss, because below the offset the decision time stops growing (Design failures, Comparator). From the CI run of 6f6653b (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| decision at 1 mV (ns) | 0.537 | 1.046 | 0.404 |
+| decision at 100 uV (ns) | 0.594 | 1.305 | 0.423 |
+| decision at 10 uV (ns) | 0.620 | 1.475 | 0.427 |
+| decision at 1 uV (ns) | 0.625 | 1.519 | 0.427 |
+| tau_regen_ps | 32.8 | 120.6 | 22.3 |
+| latch_offset_uv | 61.4 | 19.2 | 489 |
+
+At ff the offset is far above the small inputs, so the three small-input times all sit near 0.5 mV of effective input and tau there is poorly conditioned.
+
+`make metastability` on revision 6f6653b runs the comparator, comparator_noise and settle benches at ss and then firma/metastability.py. At 48% duty a decision has 2.088 ns from the comparator's clock to its latch output before it misses the falling edge that registers it (the high half and the clock buffer's own stretch, less the clock path, the cmp buffer and the 0.35 ns setup). With t = t0 + tau ln(1 V / u) fitted within 0.045 ps, the decisions that miss it lie within an input window of +-0.181 uV about the latch's offset. For an input at the 511/512 transition, with the comparator's 0.186 mV of noise and 2.309 mV a code, 7.7e-4 conversions in every one miss the edge at their first decision, about 7,700 a second at 10 MS/s, and the later decisions, whose residues are then one code or more (over 12 sigma of the noise), add nothing measurable. Such a decision costs one code, because the array and the code both take the decision from the same dec register, and an input within 0.2 uV of the transition reads 511 or 512 with nearly equal chance from noise alone.
 
 ### Real-number model
 
-rtl/firma_model.sv models the analog part of the converter between the controller's ports: both sampling switches, both arrays with their drivers and references, and the comparator. In benches/model_converter.sv the controller, rtl/sar_ctrl.sv, closes the loop around it on a 130 MHz clock as it does on silicon, and its codes are taken on valid. Each side holds its input one RC earlier, vin - Ron(vin) C dvin/dt, with C the side's whole capacitance, and each bottom plate moves the top plate by its bit's share of that capacitance as act and dec take it from vcm to vref or ground. At every comparison the pair switched last is still short of its step by the settle deck's residue, and vref and vcm stand off their settled values by the settle deck's shift after the MSB step, scaled to the charge of that pair. The comparator decides on the top-plate difference less its offset.
+rtl/firma_model.sv models the analog part of the converter between the controller's ports: both sampling switches, both arrays with their drivers and references, and the comparator. In benches/model_converter.sv the controller, rtl/sar_ctrl.sv, closes the loop around it on a 130 MHz clock as it does on silicon, and its codes are taken on valid. Each side holds its input at the switch's effective sampling instant, vin + dvin/dt (toff(vin) - Ron(vin) C), with toff the switch's turn-off delay after sample falls and C the side's whole capacitance, and each bottom plate moves the top plate by its bit's share of that capacitance as act and dec take it from vcm to vref or ground. At every comparison the pair switched last is still short of its step by the settle deck's residue, and vref and vcm stand off their settled values by the settle deck's shift after the MSB step, scaled to the charge of that pair. The comparator decides on the top-plate difference less its offset.
 
 | Mode | Terms | Used by |
 |---|---|---|
@@ -123,75 +160,93 @@ The model bench (firma/model_bench.py) takes every parameter from runs at its ow
 
 | Run | Deck | Parameter taken |
 |---|---|---|
-| settle | benches/settle.spice with a 20 ps step limit | p = 256 / step_ratio - 511, the MSB's residue at the comparison instant, the vref and vcm shift |
-| switch | benches/switch.spice | Ron at 0, 0.3, 0.6, 0.9 and 1.2 V, interpolated between |
+| settle | benches/settle.spice with a 20 ps step limit, aligned case alone | p = 256 / step_ratio - 511, the MSB's residue at the comparison instant, the vref and vcm shift |
+| switch | benches/switch.spice | Ron and the turn-off delay at 0, 0.3, 0.6, 0.9 and 1.2 V, interpolated between |
 | offset | benches/comparator_offset.spice over 5 mV of either sign | the comparator's offset |
 | offset, drawn | the same deck with the kit's mismatch at seed 7, over 20 mV of either sign | the offset of product mode |
 | noise | benches/comparator_noise.spice | the comparator's input-referred noise (an estimate from .noise) |
 | weights | the array bench's ac deck | the extracted bit weights and the mean unit, for kT/C |
 | ramp | benches/ramp.spice | the eight transistor codes and the inputs they were converted from |
 
+The switch bench measures the turn-off delay on a copy of the converter's own sampling network: the sample buffer, both switches, the extracted array with every bottom plate held at vcm by its driver, the board's vcm and the comparator in reset. Each of the five levels is sampled once held still and once on a 10 mV/ns ramp, and the difference of the held values over the pin's slope gives the effective sampling instant after sample crosses vdd/2, with the charge injection cancelled. The tracking lag Ron C is added back to give toff. On bottom plates driven by an ideal source the delay read about 0.24 ns less at ss, because the bottom plates return to vcm through their drivers once the sampling current stops and the floating top plates follow (Design failures, Real-number model).
+
 Unit mismatch is 2.8% over the square root of the extracted unit's area in um2, 1.4% for the 2 x 2 um unit (Design review, finding 14), drawn for each bit as the sum of its units. The sine is 4,096 samples of 2,007 cycles at -1 dBFS of the nominal 2.4 V full scale, and DNL and INL come from code density on a slow ramp of 20,480 conversions over 103% of the full scale, with INL against the line through the end transitions. SNDR, SFDR and ENOB follow IEEE Std 1241 with no window, and ENOB is referred to the full scale. The settle deck's 20 ps step gives the same step ratio to five digits as its own 5 ps run (Design failures, Real-number model).
 
-The figures below come from the model bench in the clean-clone CI run of bbcaa2f, and the same figures came from the run of 4836a50 and from `signoff sim` runs at each corner.
+The figures below come from the model bench in the clean-clone CI run of 6f6653b.
 
 | Figure (model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| sndr_model: SNDR, 4.9 MHz at -1 dBFS | at least 55 dB at ss | 59.74 | 60.11 | 57.97 |
-| sfdr_model: SFDR | at least 66 dB (stretch) | 77.3 | 77.1 | 75.5 |
-| ENOB | reported | 9.77 | 9.84 | 9.47 |
+| sndr_model: SNDR, 4.9 MHz at -1 dBFS | at least 55 dB at ss | 59.50 | 59.78 | 57.77 |
+| sfdr_model: SFDR | at least 66 dB (stretch) | 71.0 | 70.1 | 69.9 |
+| ENOB | reported | 9.73 | 9.78 | 9.44 |
 | dnl_model: largest DNL | at most 0.5 LSB at ss (stretch) | 0.33 | 0.29 | 0.43 |
 | largest INL | reported | 0.50 | 0.40 | 0.55 |
 | model_agreement: largest code difference on the ramp | at most 1 LSB | 0 | 0 | 0 |
 | p from the settle deck (units) | | 10.37 | 8.71 | 12.54 |
 | Ron at 0 V and 1.2 V (ohm) | | 65.7, 79.4 | 62.2, 79.5 | 81.0, 95.5 |
-| comparator offset, nominal and drawn (mV) | | -0.21, 7.79 | -0.20, 6.80 | -0.22, 7.28 |
+| turn-off delay at 0 V and 1.2 V (ns) | | 0.182, 0.053 | 0.172, 0.013 | 0.164, 0.039 |
+| comparator offset, nominal and drawn (mV) | | -0.21, 8.00 | -0.20, 7.00 | -0.22, 7.50 |
 | comparator noise (mV rms, estimate) | | 0.29 | 0.19 | 0.63 |
 
-SNDR is lowest at ff, where the comparator's noise is largest. The agreement mode converts the transistor ramp's eight inputs to the same codes at every corner.
+SNDR is lowest at ff, where the comparator's noise is largest. The agreement mode converts the transistor ramp's eight inputs to the same codes at every corner. SFDR fell from about 77 dB to about 70 dB when the model took the turn-off delay, whose change with vin samples each side at a different instant, in line with the 69.7 dB that a sampler-only sine of the switch gave at ss (Design review, Review of the built specification). The drawn offsets differ from earlier revisions because the driver bank's new devices changed the order of the mismatch draws.
 
-`make curves` runs longer records of the model outside CI. On the parameters of the ss model bench run in the CI run of 4836a50 (`python3 -m firma.model_curves`), a 16,384-sample sine reads 60.12 dB of SNDR and 77.8 dB of SFDR, SNDR stays between 60.07 and 60.16 dB from 27 kHz to 4.9 MHz, a ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.77 to 60.34 dB, SFDR from 67.96 to 79.62 dB and DNL from 0.227 to 0.485 LSB. doc/datasheet.rst shows these curves.
+`make curves` runs longer records of the model outside CI. On the parameters of the ss model bench run in the CI run of 6f6653b (`python3 -m firma.model_curves`), a 16,384-sample sine reads 59.78 dB of SNDR and 70.3 dB of SFDR. SNDR falls from 60.14 dB at 27 kHz to 59.78 dB at 4.9 MHz and SFDR from about 77 dB to 70.1 dB, as the turn-off delay's change with vin matters more on a faster input. A ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.47 to 60.06 dB, SFDR from 66.32 to 71.98 dB and DNL from 0.236 to 0.485 LSB. doc/datasheet.rst shows these curves.
+
+### Sine on transistors
+
+The sine bench (firma/sine_bench.py, with benches/sine.spice) runs the converter on transistors, with the extracted array and the co-simulated controller, on a coherent sine at -1 dBFS of 7 cycles in 16 conversions (4.375 MHz), whose samples fall at 16 evenly spread phases. It finds the first conversion from the first rise of sample and each sampling instant from a fall of sample, so it does not depend on when reset is released, and it fails on an unknown cmp or on phases that are not evenly spread. It then runs the model in agreement mode on the parameters of block runs at the same corner and on the transistors' own pin voltages and slopes at each sampling, and compares sample by sample the held top-plate difference, read at the next rising edge, with the model's held value, and the codes.
+
+| Figure (extracted array) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| sine_held_diff_lsb: largest held difference, model against transistors | at most 0.5 LSB at ss | 0.242 | 0.255 | 0.309 |
+| sine_code_diff_lsb: largest code difference | at most 1 LSB at ss | 1 | 0 | 1 |
+| cmp_margin_ns on the sine | at least 0.3 ns at ss | 1.998 | 1.056 | 2.268 |
+| transient, CPU-minutes of analysis | | 7.1 | 6.9 | 6.4 |
+
+ss is from the CI run of 6f6653b, and tt and ff from `make sine_corners` on the same revision, run side by side with two other simulations. The remaining difference grows roughly with the input and changes sign with it, which points at the switch's input-dependent charge injection, a term the model leaves out. `make sine_no_delay` (studies/sine_no_delay.toml) runs the same bench with the model's turn-off delay set to zero, and on 6f6653b it read a held difference of 0.913 LSB at ss, over the row's 0.5 LSB, while its codes still agreed within 1 LSB, so the code row alone would not have seen the missing delay.
 
 ### Controller bench
 
-The controller is verified in Icarus around the real-number model in ideal mode with p = 10.4 units, where each code must equal floor(v / w) + 512, clamped to 0..1023, exactly. benches/logic.sv converts 1,028 inputs in an order shuffled from a fixed seed: every code centre from 0 to 1023, the centre one step past each end and 1.25 V of either sign. It compares every code taken on valid with the expected one, holds valid to one clock period between falling edges with one code for each sampling, and follows the sequence after every edge: sample from R0 to F2, cmp_en from F2 to F12 and moving only while clk is low, each act bit rising once and clearing at F12, and each dec bit loaded with its act bit from the decision expected there. benches/reset.sv starts with every register unknown and asserts reset before the first edge, then five more times during conversions: between edges, at a rising edge with release at a falling edge, at a falling edge with release at a rising edge, as a 1 ns pulse while sampling and during the valid strobe. It counts the output bits that are unknown at any clock edge after the first assertion, and checks the three codes after each release, which count in failures and checked_conversions with those of the self-checking bench.
+The controller is verified in Icarus around the real-number model in ideal mode with p = 10.4 units, where each code must equal floor(v / w) + 512, clamped to 0..1023, exactly. benches/logic.sv converts 1,028 inputs in an order shuffled from a fixed seed: every code centre from 0 to 1023, the centre one step past each end and 1.25 V of either sign. It compares every code taken on valid with the expected one, holds valid to one clock period between falling edges with one code for each sampling, and follows the sequence after every edge: sample from R0 to F2, cmp_en from F2 to F12 and moving only while clk is low, each act bit rising once and clearing at F12, and each dec bit loaded as its act bit rises, with the decision expected there, and held until the next conversion loads it again. benches/reset.sv starts with every register unknown and asserts reset before the first edge, then nine more times during conversions: between edges, at a rising edge with release at a falling edge, at a falling edge with release at a rising edge, as a 1 ns pulse while sampling, during the valid strobe, and with release 50 ps before and after a rising and a falling edge. The reset test counts the output bits that are unknown at any clock edge after the first assertion, and checks the three codes after each release, which count in failures and checked_conversions with those of the self-checking bench. Both testbenches count cycles from the first rise of sample, which the reset synchroniser puts two or three rising edges after the release.
 
 | Figure | Limit | tt |
 |---|---|---|
 | logic_bench: failed checks | at most 0 | 0 |
-| logic_checked: conversions checked against the model | at least 1,024 | 1,047 (1,028 and 19 after resets) |
+| logic_checked: conversions checked against the model | at least 1,024 | 1,059 (1,028 and 31 after resets) |
 | logic_reset: outputs unknown after reset | at most 0 | 0 |
 
-The figures come from `signoff sim signoff/firma.toml logic --corner tt --samples 0` on revision baace3f, on the RTL, and both testbenches take 1.5 s (`make logic`). The planted fault tests/cases/faults/sar_ctrl_d0_late.patch retimes cmp through a falling-edge register and loads D0 from it, so every code carries D1 in its last bit. `signoff run signoff/firma.toml --only faults` catches it with 522 failed checks, 513 in the self-checking bench (512 wrong codes, and one for the codes never reached) and 9 in the reset test.
+The figures come from the logic bench in the CI run of 6f6653b, on the RTL, and both testbenches take about 2 s (`make logic`). Icarus runs the RTL with no delays, so the releases next to an edge check the sequence after the synchroniser, not the timing of its first register, which the flow bench's recovery and removal rows cover. The planted fault tests/cases/faults/sar_ctrl_d0_late.patch retimes cmp through a falling-edge register and loads D0 from it, so every code carries D1 in its last bit. Sign-off catches it with 529 failed checks.
 
 ### Planted faults
 
-Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it.
+Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it. The figures are from the CI run of 6f6653b, and the reset fault's removal slack from `make flow` and the flow bench on a patched copy.
 
 | Patch | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | cap_array_bit3_unit_on_bit2.patch | one unit of bit 3 strapped to bit 2's track | LVS of the array (signoff/cap_array.toml) | LVS mismatch |
 | comparator_tail_tenth.patch | the comparator's tail drawn 2.4 um wide instead of 24 um | comparator_delay | 1.771 ns at ss, against at most 1.5 |
-| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd | sndr_model at ss | 46.07 dB at ss, against at least 55 |
-| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | 522 failed checks |
+| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd | sndr_model at ss | 44.76 dB at ss, against at least 55 |
+| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | 529 failed checks |
+| sar_ctrl_raw_reset.patch | the falling-edge registers reset from the raw rst_n pin instead of the synchroniser | flow_recovery_slack, after `make flow` on the patched copy | -3.945 ns, against at least 0 (removal -1.261 ns) |
 
 Halving the comparator's tail, the first slip tried, moved the decision at ss from 1.046 to only 1.109 ns, which the row does not catch, so the planted slip is the misplaced decimal point. The switch fault is aimed at the model's SNDR as the specification asks: its bench reruns the switch, settle, comparator and ramp decks on the faulty switch, and the model takes the switch's on-resistance from them.
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision bbcaa2f took 2,101 s (35 minutes) of wall time on 8 cores and 94.8 CPU-minutes, against 120 for the whole run. Sign-off runs at most four simulations side by side (`make signoff`).
+The clean-clone `bash .ci/run` of revision 6f6653b took 2,159 s (36 minutes) of wall time on 8 cores and 102.6 CPU-minutes, against 120 for the whole run, with one simulation of the wires study beside it for most of the run. Sign-off runs at most four simulations side by side (`make signoff`).
 
 | Run | Count | CPU-minutes each, analysis |
 |---|---|---|
-| ramp | 3 corners and 5 mismatch samples | 5.1 to 5.8 |
-| model bench: its ramp, then the settle deck | 3 corners | 5.3 to 5.4, then 0.4 |
-| power, routed controller | 1 | 9.8 |
-| settle | 3 corners | 1.1 to 1.5 |
-| planted faults (the model bench at ss, the comparator at three corners, the logic bench) | 3 | 558 s of wall time for the three |
+| ramp | 3 corners and 5 mismatch samples | 3.9 to 4.6 |
+| model bench: its ramp, then the settle deck's aligned case | 3 corners | 3.9 to 4.0, then 0.3 to 0.4 |
+| sine: the transistor sine, then the settle deck's aligned case | ss | 6.9, then 0.3 |
+| power, routed controller | 1 | 7.4 |
+| settle, three cases | 3 corners | 3.3 to 3.4 |
+| switch | 3 corners, and once in each model and sine run | about 1.3 (wall time) |
+| comparator | 3 corners | 0.5 to 0.6 |
+| planted faults (the model bench at ss, the comparator at three corners, the logic bench, the flow and its bench on the reset fault) | 4 | 412 s of wall time for the four |
 
-The model bench's other decks and its three Icarus runs add about a minute to each corner, which puts it near its budget of 7 CPU-minutes (7.1 at tt in a `signoff sim` run with the other two corners beside it). The power bench is over the budget of 6 CPU-minutes that each converter transient is given. Its routed controller has 64 registers and a clock network where Yosys's netlist had 36 registers and no tree, and the bench took 8.2 CPU-minutes of analysis in a `signoff sim` run beside only its reference run of `make tolerance_power`, 9.0 in the CI run of 4836a50 and 9.8 here, with the other simulations beside it. On the flow's earlier netlist of 36 registers it took 7.3. It is listed in signoff/pending. Every transient runs with ngspice's device bypass, and the ramp and power decks at the tolerances that `make tolerance` and `make tolerance_power` compare with the reference (Design failures, Whole converter). `make tolerance_power` held on the flow's earlier netlist of 36 registers; on the final one its reference run stopped at the bench's 50-minute limit, so that comparison was not made. The flow takes about 3 CPU-minutes (145 s on 3 cores) and the flow bench about a second.
-
-An earlier clean-clone run of 4836a50, whose model bench ran its ramp beside its other decks, took 1,927 s and 99.3 CPU-minutes, with ramps of 6.3 to 7.3 CPU-minutes, because up to eight simulations then ran side by side.
+The power bench is over the budget of 6 CPU-minutes that each converter transient is given, and is listed in signoff/pending. Its routed controller now has 39 registers and 19 clock gates where the one before had 64 registers, and its analysis took 7.4 CPU-minutes where that one took 9.8 in the CI run of bbcaa2f. Every transient runs with ngspice's device bypass, and the ramp and power decks at the tolerances that `make tolerance` and `make tolerance_power` compare with the reference (Design failures, Whole converter). `make tolerance_power` held on the flow's earlier netlist of 36 registers. On the netlist of 64 registers its reference run stopped at the bench's 50-minute limit, and it was not run on the present one, so that comparison was not made. The flow takes about 1.4 CPU-minutes and the flow bench about 2 s.
 
 ## Controller flow
 
@@ -214,38 +269,36 @@ The constraints are the same for the flow and the bench:
 | derate | 5% early and late on cells and nets |
 | cmp | settles 0.35 ns before the falling edge that ends the high half, driven by buf_2 |
 | sample, cmp_en, act, dec, data, valid | change within ctrl_delay of the clk edge that launches them, tree and register included, and not before it, each into 5 fF with no buffer between register and port |
-| rst_n | asynchronous, released to every register within half a period, with removal not timed |
+| rst_n | asynchronous, changing anywhere from 0 to one period after either edge of clk; it reaches only the synchroniser's two registers, within 1.5 periods and with removal not timed |
 
 Every budget counts from the clk port, as in the converter's runs. The SDC sets its port delays with the sign-off tool's at_mean_arrival and adds back the tree's mean latency (mean_clock_arrival). One SDC serves both corners of the flow, so the flow holds the outputs to the ss corner's 1.6 ns, and the 0.5 ns of the ff corner is judged by the bench alone. The flow reads the SDC again after the tree, for the budgets, and at the end of global routing, where it would otherwise lose the 48% duty cycle (Design failures, Controller flow).
 
-The falling-edge registers are dfrtp_1 on an inverted clock, since dfrtn_1 is kept out of the flow. After clock tree synthesis the flow keeps the tree builder's root buffer and builds the network below it (flow/post_cts.tcl):
+Each decision register takes cmp straight into its D pin on a clock of its own. A kept clkinv_16 on the clk port, ahead of the tree's root buffer, feeds 19 kept kit clock gates (dlclkp_2): one for each dec bit, enabled for the falling edge F(11 - i) of its cycle alone, a twin for each act bit on the same inverter, enabled at F(11 - i) and at F12, and one for D0 (data[0]) at F12. act and dec of a bit therefore leave at the same edge from gates of one inverter. One gate cannot serve both, because act must clear at F12 while dec keeps its bit. data[9:1] load from dec on the tree's falling edge at F12. rst_n is released through two registers on clk (reset_sync), from which every other register is reset, so the first rise of sample comes two or three rising edges after the release, and every bench finds the first conversion from that rise. The routed controller has 39 registers and 19 gates.
 
-| Registers | Clock path | Latency, slow | Latency, fast |
-|---|---|---|---|
-| falling edge | root clkbuf_16, clkinv_16 | 0.639 to 0.646 ns | 0.231 to 0.236 ns |
-| rising edge | root clkbuf_16, clkinv_2, clkinv_4 | 0.648 to 0.649 ns | 0.231 ns |
-| sample_rise | clk port | 0.111 ns | 0.041 ns |
-| sample_hold | clk port, clkinv_2 | 0.185 ns | 0.070 ns |
+The tree builder would clone the gates' inverter and buffer the root net, so the gates are released before clock tree synthesis (flow/pre_cts.tcl), and flow/post_cts.tcl then keeps the tree builder's root buffer alone, merges the clones into the one inverter on the port, builds the network below the root itself, and marks the gated clock nets dont_touch. The port may drive the root buffer, the gates' inverter and the two registers of sample, which are clocked from the port itself as before. Below the root, one clkinv_16 clocks the falling-edge registers (dfrtp_1 on an inverted clock, since dfrtn_1 is kept out of the flow), and a clkinv_2 and a clkinv_4 the rising-edge ones, so that the rising-edge registers that the port budgets count from sit at the mean arrival.
 
-The rising-edge registers, from which the port budgets count, arrive with the falling-edge ones, 0.021 ns after the mean at the slow library and 0.003 ns at the fast one. The registers at the ports drive nothing else: the next-state logic reads kept copies of act, dec and data, so the routed controller has 64 registers.
+The flow bench (`python3 flow/bench.py`, no corners) reads what `make flow` left in build/flow. It prints route_violations from the detailed router's final report, which must agree with the router's log. It then opens 6_final.odb in one OpenROAD session for each library corner (flow/timing.tcl), extracts the routed wires afresh, reads the SDC with that corner's ctrl_delay from the locked limits, and prints for each library the setup, hold, recovery and removal slack, the gated clocks' latency after the falling edge against the bound that each slack leaves (the floor that cmp needs, the ceiling that the ports allow), and the largest delay of a dec bit at its port after the act bit of the same pair. It fails when a file, report or figure is missing, when check_setup finds an untimed path, when a path to a reset pin is not a recovery or removal check, or when a buffer or inverter drives an output port.
 
-The flow bench (`python3 flow/bench.py`, no corners) reads what `make flow` left in build/flow. It prints route_violations from the detailed router's final report, which must agree with the router's log. It then opens 6_final.odb in one OpenROAD session for each library corner (flow/timing.tcl), extracts the routed wires afresh, reads the SDC with that corner's ctrl_delay from the locked limits, and prints slow_ and fast_setup_slack_ns and hold_slack_ns, and the worst of each as setup_slack_ns and hold_slack_ns. It fails when a file, report or figure is missing, when check_setup finds an untimed path, or when a buffer or inverter drives an output port.
+`signoff sim signoff/firma.toml flow` in the CI run of 6f6653b, on the routed controller, gives:
 
-`signoff sim signoff/firma.toml flow --corner tt --samples 0 --out build/flow_bench` on the routed controller gives:
-
-| Figure | slow | fast | Row |
+| Figure (ns) | slow | fast | Row |
 |---|---|---|---|
 | route_violations | 0 | | flow_violations, met |
-| setup_slack_ns | -0.0190 | -0.0081 | flow_setup_slack, missed, pending |
-| hold_slack_ns | 0.9599 | 0.2917 | flow_hold_slack, met |
+| setup slack | 0.0767 | 0.0183 | flow_setup_slack, met |
+| hold slack | 0.5539 | 0.2065 | flow_hold_slack, met |
+| recovery slack | 1.8472 | 3.1536 | flow_recovery_slack, met |
+| removal slack | 0.5539 | 0.2278 | flow_removal_slack, met |
+| gated latency of the register nearest the floor, and the floor | 0.619, 0.487 | 0.234, -0.125 | |
+| gated latency of the register nearest the ceiling, and the ceiling | 0.705, 0.832 | 0.264, 0.283 | |
+| dec after act at the ports | 0.2591 | 0.0856 | taken by the settle bench's late case, 0.3 ns |
 
-The worst setup paths run through the decision registers. At the slow library cmp reaches dec[3] 0.019 ns late through an inverter and an o31ai_4, while every output meets by 0.034 ns or more and sample by 0.286 ns. At the fast library the outputs of dec, act, data, cmp_en and valid miss by up to 0.008 ns (dec[1]). cmp needs a late clock at the decision registers and their outputs an early one, and no single latency serves both libraries (Design failures, Controller flow).
+The fast library's port budget is the closest figure: the latest gated register reaches its port 0.018 ns inside ctrl_delay. The flow takes about 1.4 CPU-minutes at NUM_CORES = 1 (146 s), and the flow bench 1.5 s.
 
 ## Sign-off
 
 `signoff` is a tool that the project needs: it runs the benches at every corner and holds each figure to the specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
-Two configurations are signed off in CI. signoff/firma.toml (kind models) holds every locked row and the project's own rows on the transistor benches, with the capacitor array simulated from its extracted layout, the model bench, the controller's logic and flow benches, and three planted faults (Planted faults). signoff/cap_array.toml (kind analog) holds the drawn array alone: DRC in KLayout and Magic, LVS against spice/cap_array.spice, capacitance extraction, its area and its bit weights, and the planted layout fault.
+Two configurations are signed off in CI. signoff/firma.toml (kind models) holds every locked row and the project's own rows on the transistor benches, with the capacitor array simulated from its extracted layout, the model bench, the controller's logic and flow benches, and four planted faults (Planted faults). signoff/cap_array.toml (kind analog) holds the drawn array alone: DRC in KLayout and Magic, LVS against spice/cap_array.spice, capacitance extraction, its area and its bit weights, and the planted layout fault.
 
 ## Use
 
@@ -270,21 +323,27 @@ make test
 | `make crossings` | switch, comparator, comparator_noise and settle at the crossings of the specification's ranges |
 | `make duty` | the ramp at ss with the clock at 48% and 52% duty |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
+| `make sine` | the sine bench at ss, as in CI |
+| `make sine_corners` | the sine bench at tt and ff |
+| `make sine_no_delay` | the sine bench with the model's turn-off delay set to zero (studies/sine_no_delay.toml) |
+| `make metastability` | the comparator, comparator_noise and settle benches at ss, then the window of late decisions and their rate at mid-scale |
+| `make wires` | the settle bench with the array's drawn routes as the kit's metal resistors (studies/wires.toml) |
 | `make curves` | the model bench at tt, ss and ff, then the model's longer records at ss and the datasheet's curves (doc/spectrum_ss.png, linearity_ss.png, sndr_frequency_ss.png, ramp_codes.png) |
 
-`make tolerance`, `make tolerance_power`, `make offset`, `make crossings`, `make duty` and `make curves` run outside CI. `make offset`, `make crossings` and `make duty` take their corners from the configurations in studies/, and `make tolerance` runs its reference through `--at tolerance_reference=1`.
+`make tolerance`, `make tolerance_power`, `make offset`, `make crossings`, `make duty`, `make sine_corners`, `make sine_no_delay`, `make metastability`, `make wires` and `make curves` run outside CI. `make offset`, `make crossings`, `make duty`, `make sine_no_delay` and `make wires` take their corners from the configurations in studies/, and `make tolerance` runs its reference through `--at tolerance_reference=1`.
 
 ## Benches
 
 | Bench | Deck | What it prints |
 |---|---|---|
 | ramp | benches/ramp.spice, post firma/ramp_post.py | max_error_lsb after an endpoint fit over eight DC inputs at code centres, ideal_error_lsb, offset_lsb, gain_error_pct, cmp_margin_ns, cmp_latch_ns, the eight codes, p_units |
-| settle | benches/settle.spice | msb_settle_ns, step_ratio, vref_error_mv, vcm_error_mv, overlap_ua, and for the model residue_ratio, vref_shift_mv and vcm_shift_mv |
-| comparator | benches/comparator.spice | decision_ns at +1 mV and -1 mV, clock_path_ns, fire_ns, kickback_mv |
+| settle | benches/settle.spice | msb_settle_ns, step_ratio, vref_error_mv, vcm_error_mv, overlap_ua, and for the model residue_ratio, vref_shift_mv and vcm_shift_mv; msb_settle_early_ns, overlap_early_ua, msb_settle_late_ns and overlap_late_ua with dec8 ahead of act8 by ctrl_delay and after it by 0.3 ns |
+| comparator | benches/comparator.spice | decision_ns at +1 mV and -1 mV, decision_100u_ns, decision_10u_ns and decision_1u_ns, tau_regen_ps, latch_offset_uv, cmp_buffer_ns, clock_path_ns, fire_ns, sysclk_high_ns, kickback_mv |
 | comparator_noise | benches/comparator_noise.spice, post firma/noise_post.py | noise_mv (an estimate from .noise), t_int_ns |
-| switch | benches/switch.spice | ron_ohm at 0, 0.3, 0.6, 0.9 and 1.2 V, droop_mv, gate_stress_ratio, stress_channel_ratio |
-| power | benches/power.spice, with the routed controller | power_mw and its vdd, vref and vcm parts |
-| flow | command flow/bench.py, no corners | route_violations, setup_slack_ns and hold_slack_ns, each slack also at the slow and fast library |
+| switch | benches/switch.spice | ron_ohm, toff_ns and lag_ns at 0, 0.3, 0.6, 0.9 and 1.2 V, droop_mv, gate_stress_ratio, stress_channel_ratio |
+| power | benches/power.spice, with the routed controller | power_mw and its vdd, vref and vcm parts, ctrl_mw of the controller's own supply |
+| flow | command flow/bench.py, no corners | route_violations, setup, hold, recovery and removal slack, each also at the slow and fast library, the gated clocks' latency against its bounds, dec_after_act_ns |
+| sine | command firma/sine_bench.py: block runs at the corner, benches/sine.spice, then rtl/firma_model.sv in agreement mode on the same samplings | sine_held_diff_lsb, sine_code_diff_lsb, cmp_margin_ns, cmp_latch_ns, every sample's codes and held difference |
 | array | command firma/array_bench.py, in signoff/cap_array.toml | weight_error_units, each bit's weight and p of the extracted array |
 | comparator_offset | benches/comparator_offset.spice, in studies/comparator_offset.toml | offset_mv, the input at which the decision flips |
 | model | command firma/model_bench.py: block runs at the corner, the transistor ramp, then rtl/firma_model.sv with sar_ctrl in Icarus | sndr_db, sfdr_db, enob, snr_db, thd_db, dnl_lsb, inl_lsb, ramp_diff_lsb, every parameter taken (param_*), and the transistor and model codes of the ramp |
@@ -292,7 +351,7 @@ make test
 
 Every converter bench uses benches/board.spice: vref and vcm from sources behind 1 ohm (the reference buffer's output), 1 uF and 100 nF board capacitors with their ESR and ESL, 1.5 nH and 0.15 ohm of bond wire and 1 pF of pad; the clock from a 50 ohm generator with 200 ps edges through the same bond wire and pad; each input from a 50 ohm source. The comparator benches clock the comparator through the clock buffer and comparator_clock, as in the converter, and the switch bench loads the sample buffer with both sides' switches.
 
-The ramp bench co-simulates rtl/sar_ctrl.sv under Icarus through ngspice's d_cosim. The controller's outputs are delayed by the corner's ctrl_delay and enter kit buffers through 100 ps bridges, and cmp reaches its registers 0.35 ns late, the slow corner's net setup budget, at every corner. Because d_cosim takes part in one analysis only, p is measured inside the transient on the first conversion's MSB step, before the ramp inputs are applied at the code centres (c - 511.5) w with w = 1.2 V / (511 + p). The first conversion is this calibration and is not judged. cmp_margin_ns takes each decision where cmp crosses the level the controller reads, or, where cmp does not move, where the winning StrongARM output crosses vdd/2 plus the longest latch and buffer delay of the same run.
+The ramp bench co-simulates rtl/sar_ctrl.sv under Icarus through ngspice's d_cosim. The controller's outputs are delayed by the corner's ctrl_delay and enter kit buffers through 100 ps bridges, and cmp reaches its registers 0.35 ns late, the slow corner's net setup budget, at every corner. Because d_cosim takes part in one analysis only, p is measured inside the transient on the first conversion's MSB step, before the ramp inputs are applied at the code centres (c - 511.5) w with w = 1.2 V / (511 + p). The first conversion is this calibration and is not judged. The deck finds it from the first rise of sample after reset, which is released at 0.5 ns, and times every later step from there, as the power and sine benches do. cmp_margin_ns takes each decision where cmp crosses the level the controller reads, or, where cmp does not move, where the winning StrongARM output crosses vdd/2 plus the longest latch and buffer delay of the same run.
 
 The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step limit, a widened truncation limit (xtrtol = 30 for the ramp, whose XSPICE devices make xtrtol the one that counts, and trtol = 70 for the power bench) and ngspice's device bypass, which skips the model of a device whose voltages and current moved by less than the convergence tolerance. `make tolerance` compares the ramp's top-plate difference at every comparison instant and its codes with the same deck at the configuration's reltol = 1e-4 and no step limit, at tt, ss and ff, and `make tolerance_power` does the same for the power bench at tt, with its power figure (Design failures, Whole converter, gives both comparisons). The block benches run at the configuration's reltol = 1e-4, and the settle bench with KLU too, which printed the same figures to the last digit at tt, ss and ff in 15% less CPU time.
 
@@ -308,6 +367,6 @@ The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step
 | firma/ | measurement code (endpoint fit, code centres, decision margin, noise integration, array weights, tolerance comparison, SNDR and code density), the benches' post scripts and command benches, the model's longer records and the datasheet's plot script |
 | scripts/ | the array generator, the layout picture, the controller's synthesis script and the netlist writer, which types out Yosys's netlist or the flow's routed one |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| studies/ | configurations of the runs outside CI (crossings, duty cycle, comparator offset) |
+| studies/ | configurations of the runs outside CI (crossings, duty cycle, comparator offset, sine without the turn-off delay, array wires) |
 | doc/ | the datasheet and its curves, the design review, the failure log and the layout picture |
 | tests/ | pytest tests of the measurement code, and tests/cases/faults with the planted faults |
