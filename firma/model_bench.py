@@ -258,12 +258,18 @@ def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None
     return codes, held
 
 
+def signoff_run():
+    """Run folder, header, netlist and corner parameters that sign-off gives a command bench."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vref": float(os.environ["SIGNOFF_VREF"]),
+              "vcm": float(os.environ["SIGNOFF_VCM"]), "ctrl_delay": float(os.environ["SIGNOFF_CTRL_DELAY"])}
+    return folder, header, netlist, corner
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vref": float(os.environ["SIGNOFF_VREF"]),
-                  "vcm": float(os.environ["SIGNOFF_VCM"]), "ctrl_delay": float(os.environ["SIGNOFF_CTRL_DELAY"])}
+        folder, header, netlist, corner = signoff_run()
     except KeyError as error:
         print(f"model bench: {error} is not set", file=sys.stderr)
         return 1

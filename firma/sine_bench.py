@@ -1,7 +1,6 @@
 """Sine bench: the converter on transistors on a coherent sine, then the model in agreement mode on the same samplings."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -60,10 +59,7 @@ def main(arguments=None):
                         help="give the model a turn-off delay of zero in place of the switch deck's")
     options = parser.parse_args(arguments)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vref": float(os.environ["SIGNOFF_VREF"]),
-                  "vcm": float(os.environ["SIGNOFF_VCM"]), "ctrl_delay": float(os.environ["SIGNOFF_CTRL_DELAY"])}
+        folder, header, netlist, corner = model_bench.signoff_run()
     except KeyError as error:
         print(f"sine bench: {error} is not set", file=sys.stderr)
         return 1

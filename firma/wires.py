@@ -9,14 +9,13 @@ coefficient follow the corner. Vias and the top plates' short stubs are left out
 """
 
 import argparse
-import os
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 from firma import array_routes
-from firma.model_bench import BenchError, deck_text, printed, run_ngspice
+from firma.model_bench import BenchError, deck_text, printed, run_ngspice, signoff_run
 
 SCRIPT = "layout/cap_array.tcl"
 SETTLE = "benches/settle.spice"
@@ -266,10 +265,7 @@ def main(argv=None):
     parser.add_argument("--geometry", default=SCRIPT)
     arguments = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = {"vdd": float(os.environ["SIGNOFF_VDD"]), "vref": float(os.environ["SIGNOFF_VREF"]),
-                  "vcm": float(os.environ["SIGNOFF_VCM"]), "ctrl_delay": float(os.environ["SIGNOFF_CTRL_DELAY"])}
+        folder, header, netlist, corner = signoff_run()
     except KeyError as error:
         print(f"wires: {error} is not set", file=sys.stderr)
         return 1
