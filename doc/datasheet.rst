@@ -430,7 +430,7 @@ Each block's shortest bench was run once at the crossings of the operating range
      - 1.033
      - 1.039
 
-The converter's ramp at ss with the clock at 48% and 52% duty (`make duty`, revision 0aaf4cf, extracted array, reltol = 1e-4 with no step limit) converts every code centre of the ramp exactly (66 to 957), with 1.070 and 1.388 ns between the last decision and the registering edge less the 0.35 ns setup, against at least 0.3 ns.
+The converter's ramp at ss with the clock at 48% and 52% duty (`signoff run studies/duty.toml` on revision 6f6653b, extracted array) converts every code centre of the ramp exactly (66 to 957), with 1.105 and 1.404 ns between the last decision and the registering edge less the 0.35 ns setup, against at least 0.3 ns.
 
 Controller
 ----------

@@ -118,12 +118,12 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 1.71 V and 125 C, and was widened from 8 to 13 um (Design failures, Sampling switch). switch_channel_stress misses at the crossings as at the corners.
 
-`make duty` ran the ramp at ss with the clock at 48% and 52% duty on revision 0aaf4cf, at reltol = 1e-4 with no step limit (SIGNOFF PASS of studies/duty.toml, extracted array):
+The ramp at ss with the clock at 48% and 52% duty ran on revision 6f6653b by `signoff run -j 2 studies/duty.toml` (`make duty` without its builds), at the ramp deck's own tolerances (SIGNOFF PASS, extracted array):
 
 | Duty | max_error_lsb (at most 2) | cmp_margin_ns (at least 0.3) | p (units) | codes |
 |---|---|---|---|---|
-| 48% | 0 | 1.070 | 8.61 | 66 to 957, every code centre |
-| 52% | 0 | 1.388 | 8.52 | 66 to 957, every code centre |
+| 48% | 0 | 1.105 | 8.60 | 66 to 957, every code centre |
+| 52% | 0 | 1.404 | 8.50 | 66 to 957, every code centre |
 
 ### Offset
 
