@@ -26,3 +26,17 @@ lbond line bond 1.5n
 rbond bond pin 0.15
 cpad pin vss 1p
 .ends board_clock
+
+* start of the first conversion: since is the time in ns after sample first
+* rises through level, plus lead, and 0 until then
+* the latch is held off at the operating point, where it has no defined state
+.subckt first_conversion sample since level=0.9 lead=0
+bseen 0 seen i = (time > 1n) * (v(sample) > {level}) * (v(seen) < 1) * 1m
+cseen seen 0 1f
+rseen seen 0 1e12
+bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
+ct0 t0 0 1p
+rt0 t0 0 1e12
+bsince since 0 v = max(time * 1e9 - v(t0) + {lead}, 0) * (v(seen) > 0.5)
+rsince since 0 1e9
+.ends first_conversion

@@ -16,10 +16,9 @@ module model_converter;
 
   real vin_p, vin_n, slope_p, slope_n;
   real vcm, vdiff, amplitude, frequency_ghz, phase;
-  real inputs[$];
   real pin_p[$], pin_n[$], pin_slope_p[$], pin_slope_n[$];
   real row_p, row_n, row_slope_p, row_slope_n;
-  string inputs_file, pins_file, codes_file, held_file;
+  string pins_file, codes_file, held_file;
   integer cycles, samples, file, held_out, status;
   integer sampled = 0;
   integer converted = 0;
@@ -76,29 +75,8 @@ module model_converter;
       // keeps every sample off the 0 V transition
       phase = 0.37 * PI / samples;
     end else begin
-      if (!$value$plusargs("inputs=%s", inputs_file)) begin
-        $display("model_converter: neither +inputs nor +sine given");
-        $fatal(1);
-      end
-      file = $fopen(inputs_file, "r");
-      if (file == 0) begin
-        $display("model_converter: cannot read %s", inputs_file);
-        $fatal(1);
-      end
-      while (!$feof(file)) begin
-        status = $fscanf(file, "%f\n", vdiff);
-        if (status == 1) inputs.push_back(vdiff);
-        else if (!$feof(file)) begin
-          $display("model_converter: unreadable line in %s", inputs_file);
-          $fatal(1);
-        end
-      end
-      $fclose(file);
-      samples = inputs.size();
-      if (samples == 0) begin
-        $display("model_converter: %s holds no input", inputs_file);
-        $fatal(1);
-      end
+      $display("model_converter: neither +pins nor +sine given");
+      $fatal(1);
     end
 
     file = $fopen(codes_file, "w");
@@ -118,15 +96,10 @@ module model_converter;
       slope_n = pin_slope_n[index];
       return;
     end
-    if (sine) begin
-      t_ns = $realtime;
-      angle = 2.0 * PI * frequency_ghz * t_ns + phase;
-      vdiff = amplitude * $sin(angle);
-      slope_p = 0.5 * amplitude * 2.0 * PI * frequency_ghz * $cos(angle);
-    end else begin
-      vdiff = inputs[sampled < samples ? sampled : samples - 1];
-      slope_p = 0.0;
-    end
+    t_ns = $realtime;
+    angle = 2.0 * PI * frequency_ghz * t_ns + phase;
+    vdiff = amplitude * $sin(angle);
+    slope_p = 0.5 * amplitude * 2.0 * PI * frequency_ghz * $cos(angle);
     vin_p = vcm + 0.5 * vdiff;
     vin_n = vcm - 0.5 * vdiff;
     slope_n = -slope_p;

@@ -19,17 +19,8 @@ vmeasure_ref vref_bond vref 0
 vmeasure_cm vcm_bond vcm 0
 xclock clkin 0 board_clock period={tclk} duty=0.5 level={vdd} delay=2n
 
-* The first conversion is found from the first rise of sample; since is the
-* time after it in ns, 0 until then.
-* the latch is held off at the operating point, where it has no defined state
-bseen 0 seen i = (time > 1n) * (v(sample) > ({0.5*vdd})) * (v(seen) < 1) * 1m
-cseen seen 0 1f
-rseen seen 0 1e12
-bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
-ct0 t0 0 1p
-rt0 t0 0 1e12
-bsince since 0 v = max(time * 1e9 - v(t0), 0) * (v(seen) > 0.5)
-rsince since 0 1e9
+* the first conversion, found from the first rise of sample
+xstart sample since first_conversion level={0.5*vdd}
 
 * three DC inputs away from any transition, from 50 ohm sources, each set 2 ns
 * before the R0 of its conversion

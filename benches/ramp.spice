@@ -4,20 +4,9 @@ FIRMA ramp: whole converter with the co-simulated controller, eight DC inputs at
 .param tclk={1/130e6}
 .param tconv={13*tclk}
 * The first conversion is found from the first rise of sample, which the
-* bridge puts ctrl_delay and half its edge after R0. t0 holds that time in ns,
-* and ctrl_delay enters the sources themselves because it is written again
-* after the deck.
-* the latch is held off at the operating point, where it has no defined state,
-* and the bridge holds an unknown sample at half vdd
-bseen 0 seen i = (time > 1n) * (v(sample) > ({0.7*vdd})) * (v(seen) < 1) * 1m
-cseen seen 0 1f
-rseen seen 0 1e12
-bt0 0 t0 i = (v(seen) < 0.5) * 0.1 * (time * 1e9 - v(t0))
-ct0 t0 0 1p
-rt0 t0 0 1e12
-* time since R0 of the first conversion, 0 until it is found
-bsince since 0 v = max(time * 1e9 - v(t0) + ({(ctrl_delay + 50p) * 1e9}), 0) * (v(seen) > 0.5)
-rsince since 0 1e9
+* bridge puts ctrl_delay and half its edge after R0; since counts from R0.
+* The bridge holds an unknown sample at half vdd, so the rise is taken at 70%.
+xstart sample since first_conversion level={0.7*vdd} lead={(ctrl_delay + 50p) * 1e9}
 * net setup budget of the controller's register for cmp, against the falling edge
 .param cmp_setup=0.35n
 

@@ -233,12 +233,15 @@ def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None
     returned with the codes."""
     arguments = [f"+{key}={value:.10g}" for key, value in parameters.items()]
     arguments += [f"+mode={mode}", f"+codes={name}.codes"]
+    # a DC input is a sampling of both pins about vcm with no slope
+    held_wanted = pins is not None
+    if inputs is not None:
+        inputs = np.asarray(inputs, dtype=float)
+        vcm = parameters.get("vcm", 0.6)
+        pins = np.column_stack([vcm + 0.5 * inputs, vcm - 0.5 * inputs, np.zeros(inputs.size), np.zeros(inputs.size)])
     if pins is not None:
         np.savetxt(folder / f"{name}.pins", pins, fmt="%.12e")
         arguments += [f"+pins={name}.pins", f"+held={name}.held"]
-    elif inputs is not None:
-        np.savetxt(folder / f"{name}.inputs", inputs, fmt="%.12e")
-        arguments.append(f"+inputs={name}.inputs")
     else:
         cycles, samples, amplitude = sine
         arguments += [f"+sine={cycles}", f"+samples={samples}", f"+amplitude={amplitude:.12g}"]
@@ -247,10 +250,10 @@ def run_model(folder, executable, mode, parameters, name, inputs=None, sine=None
     if result.returncode != 0 or "fatal" in result.stdout.lower():
         raise BenchError(f"the model's {name} run failed: {(result.stdout + result.stderr)[-800:]}")
     codes = np.loadtxt(folder / f"{name}.codes", dtype=int, ndmin=1)
-    expected = len(pins) if pins is not None else len(inputs) if inputs is not None else sine[1]
+    expected = len(pins) if pins is not None else sine[1]
     if codes.size != expected:
         raise BenchError(f"the model's {name} run gave {codes.size} codes, not {expected}")
-    if pins is None:
+    if not held_wanted:
         return codes
     held = np.loadtxt(folder / f"{name}.held", dtype=float, ndmin=1)
     if held.size != expected:

@@ -252,7 +252,8 @@ def route_resistances(folder, header, network_lines, pins):
 
 
 def settle(folder, header, netlist, corner, array=None):
-    text = deck_text(SETTLE, header, netlist, corner)
+    # the study compares the aligned case alone
+    text = deck_text(SETTLE, header, netlist, corner, after=[".param skew_cases=0"])
     if array:
         text = with_array(text, array)
     log = run_ngspice(folder, text)
