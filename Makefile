@@ -25,17 +25,23 @@ array: spice/cap_array.spice
 spice/cap_array.spice: scripts/cap_array.py
 	$(PYTHON) scripts/cap_array.py > $@
 
-# capacitor array from the kit's MIM generator; Magic writes the GDS that sign-off reads
+# drawn leaves, each from the kit's generators; Magic writes the GDS that sign-off reads
+LAYOUT_CELLS = cap_array
+LAYOUT_PICTURES = $(LAYOUT_CELLS:%=doc/%.png)
+
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cap_array.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q "^cap_array written" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  grep -q "^$$cell written" build/layout/$$cell.log || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 
-png: doc/cap_array.png
+png: $(LAYOUT_PICTURES)
 
-doc/cap_array.png: layout scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/cap_array.gds $@
+$(LAYOUT_PICTURES): doc/%.png: layout scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $@
 
 # bit weights and top-plate parasitic of the extracted array
 weights: layout

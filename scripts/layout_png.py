@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Generates doc/cap_array.png, a view of the drawn capacitor array, from its GDS.
+"""Generates a picture of a drawn leaf (doc/CELL.png) from its GDS.
 
 Run with the Python that has the klayout module:
-    $PYTHON_EXE scripts/layout_png.py build/layout/cap_array.gds doc/cap_array.png
+    $PYTHON_EXE scripts/layout_png.py build/layout/CELL.gds doc/CELL.png
 """
 
 import sys
@@ -14,6 +14,11 @@ WIDTH = 1400
 
 # layer, datatype, fill, frame, dither pattern (0 solid, 1 hollow, 5 and 9 hatched)
 SHOWN = [
+    ("nwell", 64, 20, 0xf0f0c0, 0xa0a060, 1),
+    ("diff", 65, 20, 0x60c060, 0x208020, 0),
+    ("tap", 65, 44, 0x60c0c0, 0x208080, 0),
+    ("poly", 66, 20, 0xe08080, 0xb03030, 0),
+    ("li1", 67, 20, 0xc0a0e0, 0x7050a0, 1),
     ("met1", 68, 20, 0xb070d0, 0x8040a0, 0),
     ("met2", 69, 20, 0x80c080, 0x408040, 0),
     ("met3", 70, 20, 0x7fa8e0, 0x3060b0, 0),
