@@ -1,14 +1,14 @@
-comparator offset: input at which the decision flips on a slow differential ramp
+comparator offset: inputs at which the decision flips on slow differential ramps up and down
 
 .include ../spice/comparator.spice
 .include ../spice/comparator_clock.spice
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
 .param period=7.6923e-9 start=1e-9
-* 0.5 mv a decision from -40 mv to +40 mv, 160 decisions, so that about
-* five sigma of offset flips inside the ramp
-.param ramp_from=-40e-3 ramp_to=40e-3 decisions=160
+* coarse ramp: 1 mv a decision over +-40 mv, so that about five sigma of offset flips inside it
+.param ramp_centre=0 ramp_span=80e-3 decisions=80 direction=1
+.csparam t_start={start}
+.csparam t_period={period}
 .csparam tstop={start + decisions * period + 4n}
-.csparam half_step={(ramp_to - ramp_from) / decisions / 2}
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -21,8 +21,9 @@ xclock sysclk vdd clk vdd 0 comparator_clock
 * array-loaded inputs
 * 100 ohm keeps the inputs within 0.03 mv of the ramp and lets kickback recover
 * within the low half
-bramp_p level_p 0 v = {vcm} + 0.5 * ({ramp_from} + ({ramp_to} - {ramp_from}) * max(time - {start}, 0) / ({decisions} * {period}))
-bramp_n level_n 0 v = {vcm} - 0.5 * ({ramp_from} + ({ramp_to} - {ramp_from}) * max(time - {start}, 0) / ({decisions} * {period}))
+bramp level 0 v = {ramp_centre} + {direction} * {ramp_span} * (max(time - {start}, 0) / ({decisions} * {period}) - 0.5)
+bramp_p level_p 0 v = {vcm} + 0.5 * v(level)
+bramp_n level_n 0 v = {vcm} - 0.5 * v(level)
 rlevel_p level_p inp 100
 rlevel_n level_n inn 100
 xarray_p inp vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
@@ -35,25 +36,64 @@ xreg_n 0 outn 0 0 vdd vdd regn sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(inp) v(inn) v(vdd)
-tran 10p $&tstop 0 50p
+save v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd)
 
-* first decision that reads the input as positive, and the input when it was taken
+* each run is a plot of its own, so figures carried between runs are shell variables
+* the flip of each ramp lies between its decision and the one before, so half a step is taken off
+* coarse ramp up over +-40 mv
+tran 10p $&tstop 0 50p
 let half_vdd = v(vdd)[0] / 2
 meas tran t_flip when v(outp)=$&half_vdd rise=1
-let cycle = floor((t_flip - 1e-9) / 7.6923e-9)
-let t_cycle = 1e-9 + cycle * 7.6923e-9
+let cycle = floor((t_flip - t_start) / t_period)
+let t_cycle = t_start + cycle * t_period
 meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
-* the flip lies between this decision and the one before, so half a step is taken off
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let offset_mv = (vin_fire - half_step) * 1e3
+let coarse = vin_fire - 80e-3 / 80 / 2
+set coarse = $&coarse
+set cycle_coarse = $&cycle
 
-* a flip at the first decision lies below the ramp, so no figure is printed
-if cycle > 0
-  echo "offset_mv = $&offset_mv"
+* fine ramps up and down over +-2 mv about the coarse flip, 50 uv a decision
+alterparam ramp_centre = $coarse
+alterparam ramp_span = 4e-3
+alterparam decisions = 80
+reset
+tran 10p $&tstop 0 50p
+let half_vdd = v(vdd)[0] / 2
+meas tran t_flip when v(outp)=$&half_vdd rise=1
+let cycle = floor((t_flip - t_start) / t_period)
+let t_cycle = t_start + cycle * t_period
+meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
+let vin_diff = v(inp) - v(inn)
+meas tran vin_fire find vin_diff at=$&t_fire
+let flip = vin_fire - 4e-3 / 80 / 2
+set flip_up = $&flip
+set cycle_up = $&cycle
+
+* falling ramp: outp rises at the first decision and falls at the flip
+alterparam direction = -1
+reset
+tran 10p $&tstop 0 50p
+let half_vdd = v(vdd)[0] / 2
+meas tran t_flip when v(outp)=$&half_vdd fall=1
+let cycle = floor((t_flip - t_start) / t_period)
+let t_cycle = t_start + cycle * t_period
+meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
+let vin_diff = v(inp) - v(inn)
+meas tran vin_fire find vin_diff at=$&t_fire
+let flip_down = vin_fire + 4e-3 / 80 / 2
+
+* the latch's held state favours a change of state, so it moves the two flips apart by the same amount
+* a flip at the first decision of a ramp lies outside it, and no figure is printed
+let offset_mv = ($flip_up + flip_down) / 2 * 1e3
+let offset_abs_mv = abs(offset_mv)
+let latch_offset_mv = (flip_down - $flip_up) / 2 * 1e3
+if $cycle_coarse < 1 | $cycle_up < 1 | cycle < 1
+  echo "a ramp flipped at its first decision: the offset lies outside it"
 else
-  echo "the decision flipped at the first step: the offset lies below the ramp"
+  echo "offset_mv = $&offset_mv"
+  echo "offset_abs_mv = $&offset_abs_mv"
+  echo "latch_offset_mv = $&latch_offset_mv"
 end
 .endc
 
