@@ -29,14 +29,4 @@ xbuf_p5 d5 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xbuf_n6 cmp_clk d5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuf_p6 cmp_clk d5 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-cw_gclk gclk vss 2f
-cw_d1 d1 vss 1f
-cw_d2 d2 vss 1f
-cw_d3 d3 vss 1f
-cw_d4 d4 vss 1f
-cw_d5 d5 vss 1f
-* route to the comparator's clock pin
-cw_cmp_clk cmp_clk vss 3f
-
 .ends comparator_clock
