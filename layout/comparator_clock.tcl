@@ -21,10 +21,10 @@ set finger_gap 0.5
 
 # inverter chain, left to right: name, type, w, l; the nfet of every stage on the left
 set chain {
-    slow_n1 n 1 0.6   fast_p1 p 1 0.15
-    fast_n2 n 1 0.15  slow_p2 p 1 0.6
-    slow_n3 n 1 0.6   fast_p3 p 1 0.15
-    fast_n4 n 1 0.15  slow_p4 p 1 0.6
+    slow_n1 n 1 0.4   fast_p1 p 1 0.15
+    fast_n2 n 1 0.15  slow_p2 p 1 0.4
+    slow_n3 n 1 0.4   fast_p3 p 1 0.15
+    fast_n4 n 1 0.15  slow_p4 p 1 0.4
     buf_n5 n 0.5 0.15 buf_p5 p 1 0.15
     buf_n6 n 1 0.15   buf_p6a p 1 0.15  buf_p6b p 1 0.15
 }

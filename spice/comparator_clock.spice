@@ -8,17 +8,17 @@ xgate clk cmp_en vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
 * delay stages
 * Each stage is slow only on the edge that carries the rising clock, so the
 * comparator fires late while its reset still follows the falling edge within
-* 0.7 ns at ss. The slow devices are regular-vt and 0.6 um long. Long hvt
+* 0.8 ns at ss. The slow devices are regular-vt and 0.4 um long. Long hvt
 * devices are avoided because their models are invalid at ss and -40 c.
-* 1 um / 0.6 um slow side: 1.2 ns from clk to the tail at ss; at 1 um, twice the wire estimate adds only 15%
+* 1 um / 0.4 um slow side: 1.2 ns from clk to the tail at ss on the extracted layout, where 0.6 um gave 1.6 ns
 * 1 um / 0.15 um fast side: restores the node well inside the low half
-xslow_n1 d1 gclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_n1 d1 gclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_p1 d1 gclk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow_p2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_p2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_n2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow_n3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_n3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_p3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow_p4 d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_p4 d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfast_n4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffer
