@@ -148,7 +148,7 @@ signoff: all
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # runs outside CI, recorded in the README
-offset:
+offset: layout
 	$(SIGNOFF) sim studies/comparator_offset.toml comparator_offset --corner tt --samples 30 --out build/offset
 
 crossings: all

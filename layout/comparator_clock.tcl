@@ -160,7 +160,7 @@ set stages {{slow_n1 fast_p1} {fast_n2 slow_p2} {slow_n3 fast_p3} {fast_n4 slow_
 set outputs {d1 d2 d3 d4 d5 cmp_clk}
 set via_y [expr {[lindex [pad_y fast_p1] 0] + 0.16}]
 set index 0
-foreach stage $stages output $outputs {
+foreach stage $stages {
     lassign $stage n p
     supply $n -1
     supply $p 1
