@@ -145,6 +145,7 @@ pytest:
 
 signoff: all
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/cap_array.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/comparator_clock.toml
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # runs outside CI, recorded in the README

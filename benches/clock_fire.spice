@@ -1,5 +1,5 @@
 comparator clock alone: comparator fire and clock path after the rising edge of clk
-.param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
+.param vdd=1.8
 .param period=7.6923e-9 start=1e-9
 .include ../spice/comparator_clock.spice
 
@@ -15,8 +15,8 @@ xdut clk vdd cmp_clk vdd 0 comparator_clock
 * the comparator's clock inverter, sized as in the comparator
 xclk_p clkb cmp_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclk_n clkb cmp_clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail gate (24 um) and four reset gates (3 um in all) take 26 fF as charge over the swing at ss,
-* -40 C with their drains held; 3 fF more for the comparator's own clkb wire
+* the tail gate (24 um) and the four reset gates (3 um in all) draw 26 fF, as charge over the swing
+* in a transient at ss and -40 C with their drains held, and the comparator's clkb wire adds 3 fF
 cfire clkb 0 29f
 
 .control
