@@ -26,7 +26,7 @@ spice/cap_array.spice: scripts/cap_array.py
 	$(PYTHON) scripts/cap_array.py > $@
 
 # drawn leaves, each from the kit's generators; Magic writes the GDS that sign-off reads
-LAYOUT_CELLS = cap_array
+LAYOUT_CELLS = cap_array comparator_clock
 LAYOUT_PICTURES = $(LAYOUT_CELLS:%=doc/%.png)
 
 layout:
@@ -145,10 +145,11 @@ pytest:
 
 signoff: all
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/cap_array.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/comparator_clock.toml
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # runs outside CI, recorded in the README
-offset:
+offset: layout
 	$(SIGNOFF) sim studies/comparator_offset.toml comparator_offset --corner tt --samples 30 --out build/offset
 
 crossings: all
