@@ -46,16 +46,4 @@ xsr_pn2 outn outp outn_pu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xsr_nn1 outn ln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr_nn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cw_clk clk vss 3f
-cw_clkb clkb vss 3f
-cw_tail tail vss 2f
-cw_dip dip vss 1f
-cw_din din vss 1f
-cw_lp lp vss 2f
-cw_ln ln vss 2f
-* outputs run to the controller's register across the macro
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-
 .ends comparator
