@@ -41,7 +41,6 @@ xneg clk vcm vdd outp_neg outn_neg decision_case vdiff=-1m
 
 .control
 set num_threads=1
-run
 .endc
 
 .end

@@ -154,11 +154,12 @@ set rail_x(vss) 10.2
 
 # row centres, top to bottom
 set row_a 0.0
-set row_b -8.0
-set row_c -18.2
-set row_d -24.6
-set row_e -31.8
-set row_f -39.0
+set row_t -8.0
+set row_u -19.3
+set row_c -26.5
+set row_d -32.9
+set row_e -40.1
+set row_f -47.3
 
 # tail, six fingers of 4 um, three each side of the axis
 set tail_x {-0.79 -2.37 -3.95}
@@ -172,25 +173,35 @@ foreach x $tail_x {
 }
 set rail_a [ring_rail p 4 $row_a [both $tail_x]]
 
-# input pair, D A B B A | A B B A D
-set pair_x {-0.79 -2.37 -3.95 -5.53 -7.11}
-set pair_side {p n n p dummy}
-foreach x $pair_x side $pair_side {
+# input pair as a cross quad in two rows, each half of a row one side of the pair:
+# upper row D A A | B B D, lower row D B B | A A D, so that the mirror about the
+# axis maps every part of inp, dip to inn, din
+set quad_x {-0.79 -2.37}
+set dummy_x -3.95
+foreach row [list $row_t $row_u] {
     foreach s {1 -1} {
-        set xc [expr {$s * $x}]
-        place p 4 $xc $row_b
-        if {$side eq "dummy"} {
-            tie $xc $row_b -1
-            tie $xc $row_b 1
-            set pad [pad_y p 4 $row_b top]
-            rect metal1 [expr {$xc - 0.145}] [expr {$pad - 0.115}] [expr {$xc + 0.145}] [expr {$row_b + 2.0 + 0.83}]
-        } else {
-            via1 [expr {$xc - $s * $strip}] $row_b
-            via1 [expr {$xc + $s * $strip}] $row_b
+        foreach x $quad_x {
+            set xc [expr {$s * $x}]
+            place p 4 $xc $row
+            via1 [expr {$xc - 0.22}] $row
+            via1 [expr {$xc + 0.22}] $row
         }
+        set xc [expr {$s * $dummy_x}]
+        place p 4 $xc $row
+        tie $xc $row -1
+        tie $xc $row 1
+        set side [expr {$row == $row_t ? "top" : "bottom"}]
+        set pad [pad_y p 4 $row $side]
+        set rail [expr {$row == $row_t ? $row + 2.83 : $row - 2.83}]
+        rect metal1 [expr {$xc - 0.145}] $pad [expr {$xc + 0.145}] $rail
     }
 }
-set rail_b [ring_rail p 4 $row_b [both $pair_x]]
+set rail_t [ring_rail p 4 $row_t [both [concat $quad_x $dummy_x]]]
+set rail_u [expr {$row_u - 2.0 - 0.83}]
+foreach x [both [concat $quad_x $dummy_x]] {
+    bar $rail_u [expr {$x - 0.875}] [expr {$x + 0.875}] 0.23
+    centred mcon $x $rail_u 0.17 0.17
+}
 
 # channel between tail and pair: clkb on met1 to the tail gates, tail on met2
 set clkb_a [expr {$row_a - 2.915 - 0.55}]
@@ -203,42 +214,85 @@ foreach s {1 -1} {
     via1 [expr {$s * $rail_x(clkb)}] $clkb_a
 }
 foreach x [both {-0.57 -2.15 -3.73}] {
-    column $x $row_b $row_a
+    column $x [expr {$tail_y - 0.15}] $row_a
 }
-foreach x [both {-5.31}] {
-    column $x $row_b [expr {$tail_y + 0.15}]
+foreach x [both {-0.57 -2.59}] {
+    column $x $row_t [expr {$tail_y + 0.15}]
 }
-rect metal2 -5.45 [expr {$tail_y - 0.15}] 5.45 [expr {$tail_y + 0.15}]
+set tail_x_outer 5.45
+rect metal2 -$tail_x_outer [expr {$tail_y - 0.15}] $tail_x_outer [expr {$tail_y + 0.15}]
 tag tail metal2 0 $tail_y 0
 
-# channel between pair and latch: drains above, gates below
-set dip_y [expr {$row_b - 2.915 - 0.6}]
-set din_y [expr {$dip_y - 0.7}]
-set inp_y [expr {$din_y - 0.7}]
+# lower row's sources on met3 below it, joined to the upper row's beside the pair
+set tail_low [expr {$row_u - 2.915 - 0.7}]
+track $tail_low -$tail_x_outer $tail_x_outer
+foreach x [both {-1.01 -2.15}] {
+    column $x $tail_low $row_u
+    via2 $x $tail_low
+}
+foreach s {1 -1} {
+    column [expr {$s * $tail_x_outer}] $tail_low $tail_y
+    via2 [expr {$s * $tail_x_outer}] $tail_low
+}
+
+# channel between the pair's rows: gates on met1 next to each row, inp and inn,
+# then dip and din between two vdd shields; every drain column spans both drain
+# tracks, so that dip and din see the same wiring
+set gate_t [expr {$row_t - 3.2}]
+set inp_y [expr {$gate_t - 0.7}]
 set inn_y [expr {$inp_y - 0.7}]
+set shield_top [expr {$inn_y - 0.7}]
+set dip_y [expr {$shield_top - 0.7}]
+set din_y [expr {$dip_y - 0.7}]
+set shield_bottom [expr {$din_y - 0.7}]
+set gate_u [expr {$shield_bottom - 0.7}]
 set edge_x 10.6
-track $dip_y -5.9 5.9
-track $din_y -5.9 5.9
-track $inp_y -$edge_x $edge_x
-track $inn_y -$edge_x $edge_x
-foreach x $pair_x side $pair_side {
-    if {$side eq "dummy"} {
-        continue
-    }
-    set drain_y [expr {$side eq "p" ? $dip_y : $din_y}]
-    set gate_y [expr {$side eq "p" ? $inp_y : $inn_y}]
+track $dip_y -5.05 5.05
+track $din_y -5.05 5.05
+foreach y [list $shield_top $shield_bottom] {
+    track $y -$rail_x(vdd) $rail_x(vdd)
     foreach s {1 -1} {
-        set xc [expr {$s * $x}]
-        set xd [expr {$xc - $s * $strip}]
-        column $xd $row_b [expr {$drain_y - 0.1}]
-        via2 $xd $drain_y
-        gate p 4 $xc $row_b bottom [expr {$gate_y - 0.16}]
-        via1 $xc $gate_y
-        via2 $xc $gate_y
+        via2 [expr {$s * $rail_x(vdd)}] $y
     }
 }
-tag dip metal3 -5.5 $dip_y 0
-tag din metal3 5.5 $din_y 0
+track $inp_y -$edge_x 3.0
+track $inn_y -3.0 $edge_x
+
+# upper row: drains face each other at +-1.58, gates joined on met1 over each half
+foreach s {-1 1} {
+    set drain_y [expr {$s < 0 ? $dip_y : $din_y}]
+    set gate_y [expr {$s < 0 ? $inp_y : $inn_y}]
+    foreach x {1.01 2.15} {
+        column [expr {$s * $x}] [expr {$din_y - 0.1}] $row_t
+        via2 [expr {$s * $x}] $drain_y
+    }
+    foreach x $quad_x {
+        gate p 4 [expr {-$s * $x}] $row_t bottom $gate_t
+    }
+    bar $gate_t [expr {$s * 0.645}] [expr {$s * 2.515}] 0.3
+    rect metal1 [expr {$s * 1.58 - 0.145}] $gate_t [expr {$s * 1.58 + 0.145}] [expr {$gate_y - 0.16}]
+    via1 [expr {$s * 1.58}] $gate_y
+    via2 [expr {$s * 1.58}] $gate_y
+}
+
+# lower row: drains face the axis and the dummies, gates reach the tracks outside
+foreach s {-1 1} {
+    set drain_y [expr {$s < 0 ? $din_y : $dip_y}]
+    set gate_y [expr {$s < 0 ? $inn_y : $inp_y}]
+    foreach x {0.57 2.59} {
+        column [expr {$s * $x}] $row_u [expr {$dip_y + 0.1}]
+        via2 [expr {$s * $x}] $drain_y
+    }
+    foreach x $quad_x {
+        gate p 4 [expr {-$s * $x}] $row_u top $gate_u
+    }
+    bar $gate_u [expr {$s * 0.645}] [expr {$s * 3.0}] 0.3
+    rect metal1 [expr {$s * 3.0 - 0.145}] $gate_u [expr {$s * 3.0 + 0.145}] [expr {$gate_y + 0.16}]
+    via1 [expr {$s * 3.0}] $gate_y
+    via2 [expr {$s * 3.0}] $gate_y
+}
+tag dip metal3 -4.0 $dip_y 0
+tag din metal3 4.0 $din_y 0
 
 # latch pmos cross pair, drain outside, source up to dip and din
 set latch_x 1.93
@@ -252,7 +306,7 @@ set rail_c [ring_rail p 3 $row_c [list -$latch_x $latch_x]]
 bar $rail_c -$latch_x $latch_x 0.23
 column -1.71 $row_c [expr {$dip_y + 0.1}]
 via2 -1.71 $dip_y
-column 1.71 $row_c [expr {$din_y + 0.1}]
+column 1.71 $row_c [expr {$dip_y + 0.1}]
 via2 1.71 $din_y
 
 # latch nmos cross pair and the dip and din resets, bottoms in line
@@ -276,7 +330,7 @@ bar $rail_d -$rail_x(vss) $rail_x(vss) 0.23
 # dip and din down to their resets
 column -4.85 $reset_d_y [expr {$dip_y + 0.1}]
 via2 -4.85 $dip_y
-column 4.85 $reset_d_y [expr {$din_y + 0.1}]
+column 4.85 $reset_d_y [expr {$dip_y + 0.1}]
 via2 4.85 $din_y
 
 # cross coupling between the latch rows: lp on the left, ln on the right
@@ -433,7 +487,7 @@ foreach s {1 -1} {
     column [expr {$s * $rail_x(clkb)}] [expr {$ef_clkb - 0.2}] [expr {$clkb_a + 0.2}]
     column [expr {$s * $rail_x(vdd)}] [expr {$rail_f - 0.2}] [expr {$rail_a + 0.2}]
     column [expr {$s * $rail_x(vss)}] [expr {$rail_e - 0.2}] [expr {$rail_d + 0.2}]
-    foreach y [list $rail_a $rail_b $rail_c $rail_f] {
+    foreach y [list $rail_a $rail_t $rail_u $rail_c $rail_f] {
         bar $y [expr {$s * 2.0}] [expr {$s * $rail_x(vdd)}] 0.23
         via1 [expr {$s * $rail_x(vdd)}] $y
     }
