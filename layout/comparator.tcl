@@ -219,7 +219,7 @@ foreach x [both {-0.57 -2.15 -3.73}] {
 foreach x [both {-0.57 -2.59}] {
     column $x $row_t [expr {$tail_y + 0.15}]
 }
-set tail_x_outer 5.45
+set tail_x_outer 6.4
 rect metal2 -$tail_x_outer [expr {$tail_y - 0.15}] $tail_x_outer [expr {$tail_y + 0.15}]
 tag tail metal2 0 $tail_y 0
 
@@ -344,10 +344,10 @@ foreach s {-1 1} {
 }
 bar $cross_lp -0.145 $latch_x 0.32
 via1 0 $cross_lp
-rect metal2 -2.15 [expr {$cross_lp - 0.16}] 0 [expr {$cross_lp + 0.16}]
+rect metal2 -2.75 [expr {$cross_lp - 0.16}] 0 [expr {$cross_lp + 0.16}]
 bar $cross_ln -$latch_x 0.145 0.32
 via1 0 $cross_ln
-rect metal2 0 [expr {$cross_ln - 0.16}] 2.15 [expr {$cross_ln + 0.16}]
+rect metal2 0 [expr {$cross_ln - 0.16}] 2.75 [expr {$cross_ln + 0.16}]
 foreach s {-1 1} {
     set xr [expr {$s * $reset_d_x}]
     gate n 0.5 $xr $reset_d_y top [expr {$reset_clkb + 0.15}]
@@ -358,9 +358,19 @@ foreach s {-1 1} {
 # lp and ln run down from the latch to the sr latch
 set row_e_top [expr {$row_e + 0.5 + 0.87}]
 set row_f_top [expr {$row_f + 1.0 + 0.915}]
-set lp_bottom [expr {$row_f_top + 0.9}]
-column -2.15 $lp_bottom $row_c
-column 2.15 $lp_bottom $row_c
+set lp_bottom [expr {$row_f_top + 0.55 + 4 * 0.7 - 0.3}]
+# between the latch rows lp and ln step outward, off the other side's gate column
+set jog_c [expr {$row_c - 1.6}]
+set jog_d [expr {$row_d + 0.85}]
+foreach s {-1 1} {
+    set xs [expr {$s * 2.15}]
+    set xj [expr {$s * 2.75}]
+    column $xs [expr {$jog_c - 0.14}] $row_c
+    rect metal2 $xs [expr {$jog_c - 0.14}] $xj [expr {$jog_c + 0.14}]
+    column $xj [expr {$jog_d - 0.14}] [expr {$jog_c + 0.14}]
+    rect metal2 $xs [expr {$jog_d - 0.14}] $xj [expr {$jog_d + 0.14}]
+    column $xs $lp_bottom [expr {$jog_d + 0.14}]
+}
 tag lp metal2 -2.15 [expr {$row_c - 1.0}] 0
 tag ln metal2 2.15 [expr {$row_c - 1.0}] 0
 
@@ -408,12 +418,12 @@ foreach x [both $row_f_x] {
 }
 bar $rail_f -$rail_x(vdd) $rail_x(vdd) 0.23
 
-# channel above the nmos row: clk, clkb, lp and ln, outp and outn
+# channel above the nmos row: clk, then outp and outn on either side of clkb, then lp and ln
 set de_clk [expr {$row_e_top + 0.6}]
-set de_clkb [expr {$de_clk + 0.7}]
-set de_lp [expr {$de_clkb + 0.7}]
-set de_outp [expr {$de_lp + 0.7}]
-set de_outn [expr {$de_outp + 0.7}]
+set de_outp [expr {$de_clk + 0.7}]
+set de_clkb [expr {$de_outp + 0.7}]
+set de_outn [expr {$de_clkb + 0.7}]
+set de_lp [expr {$de_outn + 0.7}]
 foreach s {1 -1} {
     gate n 1 [expr {$s * 0.79}] $row_e top $de_clk
     gate n 1 [expr {$s * 2.37}] $row_e top [expr {$de_clkb + 0.16}]
@@ -434,21 +444,24 @@ via1 0 $de_clk
 via1 -5.53 $de_outn
 via2 -5.53 $de_outn
 gate n 1 -5.53 $row_e top [expr {$de_outn + 0.16}]
+# both gate columns and both output columns reach the upper track, so that the
+# two sides carry the same metal
+gate n 1 5.53 $row_e top [expr {$de_outn + 0.16}]
 via1 5.53 $de_outp
 via2 5.53 $de_outp
 track $de_outp -4.17 5.53
 track $de_outn -5.53 4.17
-column -4.17 $row_e [expr {$de_outp + 0.1}]
+column -4.17 $row_e [expr {$de_outn + 0.1}]
 via2 -4.17 $de_outp
 column 4.17 $row_e [expr {$de_outn + 0.1}]
 via2 4.17 $de_outn
 
-# channel between the nmos and pmos rows
+# channel between the nmos and pmos rows, outn and outp again on either side of clkb
 set ef_clk [expr {$row_f_top + 0.55}]
-set ef_lp [expr {$ef_clk + 0.7}]
-set ef_outn [expr {$ef_lp + 0.7}]
-set ef_outp [expr {$ef_outn + 0.7}]
-set ef_clkb [expr {$ef_outp + 0.7}]
+set ef_outn [expr {$ef_clk + 0.7}]
+set ef_clkb [expr {$ef_outn + 0.7}]
+set ef_outp [expr {$ef_clkb + 0.7}]
+set ef_lp [expr {$ef_outp + 0.7}]
 foreach s {1 -1} {
     gate p 2 [expr {$s * 0.79}] $row_f top $ef_clk
     column [expr {$s * 0.57}] $row_f $row_e
@@ -461,7 +474,7 @@ foreach s {1 -1} {
 bar $ef_clk -0.79 0.79 0.3
 via1 0 $ef_clk
 # pp2's gate is outn and pn2's is outp
-gate p 2 -3.95 $row_f top [expr {$ef_outn + 0.16}]
+gate p 2 -3.95 $row_f top [expr {$ef_outp + 0.16}]
 bar $ef_outn -3.95 -3.5 0.32
 via1 -3.5 $ef_outn
 via2 -3.5 $ef_outn
