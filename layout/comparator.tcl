@@ -7,9 +7,8 @@ if {[info exists env(LAYOUT_DIR)]} {
 }
 file mkdir $out_dir
 
-# the generator's single-finger device, in um from its centre: strips at +-0.22,
-# gate pads above and below the diffusion, guard ring on the cell pitch
-set pitch 1.58
+# the generator's single-finger device, in um from its centre: source and drain
+# strips at +-0.22, gate pads above and below the diffusion, guard ring at +-0.79
 set strip 0.22
 set ring 0.79
 array set pad_offset {p 0.32 n 0.275}
@@ -101,7 +100,7 @@ proc place {type w x y} {
     }
 }
 
-# pad centre of the gate below (p rows) or above (n rows) the diffusion
+# centre of the gate pad above or below the diffusion
 proc pad_y {type w y side} {
     global pad_offset
     set offset [expr {$w / 2.0 + $pad_offset($type)}]
@@ -358,7 +357,15 @@ foreach s {-1 1} {
 # lp and ln run down from the latch to the sr latch
 set row_e_top [expr {$row_e + 0.5 + 0.87}]
 set row_f_top [expr {$row_f + 1.0 + 0.915}]
-set lp_bottom [expr {$row_f_top + 0.55 + 4 * 0.7 - 0.3}]
+
+# tracks between the nmos and pmos rows, outn and outp on either side of clkb
+set ef_clk [expr {$row_f_top + 0.55}]
+set ef_outn [expr {$ef_clk + 0.7}]
+set ef_clkb [expr {$ef_outn + 0.7}]
+set ef_outp [expr {$ef_clkb + 0.7}]
+set ef_lp [expr {$ef_outp + 0.7}]
+set lp_bottom [expr {$ef_lp - 0.3}]
+
 # between the latch rows lp and ln step outward, off the other side's gate column
 set jog_c [expr {$row_c - 1.6}]
 set jog_d [expr {$row_d + 0.85}]
@@ -386,7 +393,7 @@ foreach s {1 -1} {
     # reset: drain is the lp or ln column, source to the ring
     via1 [expr {-$s * 2.15}] $row_e
     tie [expr {-$s * 2.37}] $row_e [expr {-$s}]
-    # set and hold devices: shared drain joined over the ring, sources to the ring
+    # sr latch: shared drain joined over the ring, sources to the ring
     via1 [expr {-$s * 4.17}] $row_e
     tie [expr {-$s * 3.95}] $row_e $s
     bar $row_e [expr {-$s * 4.17}] [expr {-$s * 5.31}]
@@ -456,12 +463,7 @@ via2 -4.17 $de_outp
 column 4.17 $row_e [expr {$de_outn + 0.1}]
 via2 4.17 $de_outn
 
-# channel between the nmos and pmos rows, outn and outp again on either side of clkb
-set ef_clk [expr {$row_f_top + 0.55}]
-set ef_outn [expr {$ef_clk + 0.7}]
-set ef_clkb [expr {$ef_outn + 0.7}]
-set ef_outp [expr {$ef_clkb + 0.7}]
-set ef_lp [expr {$ef_outp + 0.7}]
+# channel between the nmos and pmos rows
 foreach s {1 -1} {
     gate p 2 [expr {$s * 0.79}] $row_f top $ef_clk
     column [expr {$s * 0.57}] $row_f $row_e
