@@ -53,6 +53,12 @@ proc via2 {x y} {
     centred via2 $x $y 0.28 0.28
 }
 
+proc via3 {x y} {
+    centred metal3 $x $y 0.38 0.44
+    centred metal4 $x $y 0.42 0.42
+    centred via3 $x $y 0.32 0.32
+}
+
 proc mcon {x y} {
     centred metal1 $x $y 0.23 0.3
     centred mcon $x $y 0.17 0.17
@@ -234,13 +240,13 @@ foreach s {1 -1} {
     via2 [expr {$s * $tail_x_outer}] $tail_low
 }
 
-# channel between the pair's rows: gates on met1 next to each row, inp and inn,
+# channel between the pair's rows: gates on met1 next to each row, two input tracks,
 # then dip and din between two vdd shields; every drain column spans both drain
 # tracks, so that dip and din see the same wiring
 set gate_t [expr {$row_t - 3.2}]
-set inp_y [expr {$gate_t - 0.7}]
-set inn_y [expr {$inp_y - 0.7}]
-set shield_top [expr {$inn_y - 0.7}]
+set upper_y [expr {$gate_t - 0.7}]
+set lower_y [expr {$upper_y - 0.7}]
+set shield_top [expr {$lower_y - 0.7}]
 set dip_y [expr {$shield_top - 0.7}]
 set din_y [expr {$dip_y - 0.7}]
 set shield_bottom [expr {$din_y - 0.7}]
@@ -254,13 +260,23 @@ foreach y [list $shield_top $shield_bottom] {
         via2 [expr {$s * $rail_x(vdd)}] $y
     }
 }
-track $inp_y -$edge_x 3.0
-track $inn_y -3.0 $edge_x
+# inp and inn change tracks at the axis, so that each side of the channel is the
+# mirror of the other; inp crosses on met4
+set cross_x 1.0
+track $upper_y -$edge_x -$cross_x
+track $lower_y $cross_x 3.0
+track $lower_y -3.0 0.17
+track $upper_y -0.17 $edge_x
+rect metal3 -0.17 $lower_y 0.17 $upper_y
+via3 -$cross_x $upper_y
+via3 $cross_x $lower_y
+rect metal4 -$cross_x [expr {$upper_y - 0.21}] [expr {$cross_x + 0.21}] [expr {$upper_y + 0.21}]
+rect metal4 [expr {$cross_x - 0.21}] $lower_y [expr {$cross_x + 0.21}] $upper_y
 
 # upper row: drains face each other at +-1.58, gates joined on met1 over each half
 foreach s {-1 1} {
     set drain_y [expr {$s < 0 ? $dip_y : $din_y}]
-    set gate_y [expr {$s < 0 ? $inp_y : $inn_y}]
+    set gate_y $upper_y
     foreach x {1.01 2.15} {
         column [expr {$s * $x}] [expr {$din_y - 0.1}] $row_t
         via2 [expr {$s * $x}] $drain_y
@@ -277,7 +293,7 @@ foreach s {-1 1} {
 # lower row: drains face the axis and the dummies, gates reach the tracks outside
 foreach s {-1 1} {
     set drain_y [expr {$s < 0 ? $din_y : $dip_y}]
-    set gate_y [expr {$s < 0 ? $inn_y : $inp_y}]
+    set gate_y $lower_y
     foreach x {0.57 2.59} {
         column [expr {$s * $x}] $row_u [expr {$dip_y + 0.1}]
         via2 [expr {$s * $x}] $drain_y
@@ -290,6 +306,10 @@ foreach s {-1 1} {
     via1 [expr {$s * 3.0}] $gate_y
     via2 [expr {$s * 3.0}] $gate_y
 }
+# trim: without it Magic extracts dip 0.02 fF above din, enough to turn the
+# decisions at 100 uV wrong at ff, so one din column runs on under the lower shield
+set trim 0.565
+column 2.15 [expr {$din_y - 0.1 - $trim}] [expr {$din_y - 0.1}]
 tag dip metal3 -4.0 $dip_y 0
 tag din metal3 4.0 $din_y 0
 
@@ -439,8 +459,12 @@ foreach s {1 -1} {
     via2 [expr {$s * 2.8}] $de_clkb
     track $de_clkb [expr {$s * 2.8}] [expr {$s * $rail_x(clkb)}]
     via2 [expr {$s * $rail_x(clkb)}] $de_clkb
-    gate n 1 [expr {$s * 3.95}] $row_e top [expr {$de_lp + 0.16}]
-    bar $de_lp [expr {$s * 3.95}] [expr {$s * 3.5}] 0.32
+    # np1's gate steps off the outp column at once, since their overlap made the
+    # sr latch's state an input offset
+    set jog_e [expr {$row_e_top + 0.3}]
+    gate n 1 [expr {$s * 3.95}] $row_e top [expr {$jog_e + 0.15}]
+    bar $jog_e [expr {$s * 3.95}] [expr {$s * 3.5}]
+    rect metal1 [expr {$s * 3.5 - 0.145}] [expr {$jog_e - 0.15}] [expr {$s * 3.5 + 0.145}] [expr {$de_lp + 0.16}]
     via1 [expr {$s * 3.5}] $de_lp
     rect metal2 [expr {$s * 3.5}] [expr {$de_lp - 0.16}] [expr {$s * 2.15}] [expr {$de_lp + 0.16}]
     gate n 1 [expr {$s * 5.53}] $row_e top [expr {$de_outp + 0.16}]
@@ -512,8 +536,8 @@ foreach s {1 -1} {
 }
 
 # ports in the schematic's order
-tag inp metal3 [expr {0.3 - $edge_x}] $inp_y
-tag inn metal3 [expr {$edge_x - 0.3}] $inn_y
+tag inp metal3 [expr {0.3 - $edge_x}] $upper_y
+tag inn metal3 [expr {$edge_x - 0.3}] $upper_y
 tag clk metal2 0 [expr {$bottom + 0.2}]
 tag outp metal2 -4.17 [expr {($row_e + $row_f) / 2.0}]
 tag outn metal2 4.17 [expr {($row_e + $row_f) / 2.0}]
