@@ -26,7 +26,7 @@ spice/cap_array.spice: scripts/cap_array.py
 	$(PYTHON) scripts/cap_array.py > $@
 
 # drawn leaves, each from the kit's generators; Magic writes the GDS that sign-off reads
-LAYOUT_CELLS = cap_array comparator_clock
+LAYOUT_CELLS = cap_array comparator comparator_clock
 LAYOUT_PICTURES = $(LAYOUT_CELLS:%=doc/%.png)
 
 layout:
@@ -143,10 +143,13 @@ build/tolerance/%: FORCE
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every drawn leaf's own configuration, then the converter's; a failed leaf stops nothing after it
 signoff: all
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/cap_array.toml
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/comparator_clock.toml
-	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/$$cell.toml || status=1; \
+	done; \
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG) || status=1; \
+	exit $$status
 
 # runs outside CI, recorded in the README
 offset: layout
