@@ -25,6 +25,8 @@ xclkbuf_path clock_source 0 0 vdd vdd sysclk_path sky130_fd_sc_hd__clkbuf_4
 * 1 gohm stands for the open sampling switch, so the top plates float during the run
 .subckt decision_case sysclk vcm vdd clk inp inn outp outn vdiff=1m
 xclock sysclk vdd clk vdd 0 comparator_clock
+* clock route as estimated at the converter's top level
+croute_clk clk 0 3f
 xarray_p inp vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 xarray_n inn vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 rhold_p inp level_p 1g
@@ -39,6 +41,7 @@ xreg_n 0 outn 0 0 vdd vdd regn sky130_fd_sc_hd__dfxtp_1
 * the converter's output stage after the comparator: kit buffer to cmp, then the controller's register
 .subckt output_case sysclk vcm vdd outp cmp vdiff=1m
 xclock sysclk vdd clk vdd 0 comparator_clock
+croute_clk clk 0 3f
 xarray_p inp vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 xarray_n inn vcm sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 rhold_p inp level_p 1g
@@ -47,6 +50,7 @@ vlevel_p level_p 0 {vcm+vdiff/2}
 vlevel_n level_n 0 {vcm-vdiff/2}
 xdut inp inn clk outp outn vdd 0 comparator
 xbuf_cmp outp 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
+croute_cmp cmp 0 10f
 xbuf_cmpb outn 0 0 vdd vdd cmp_unused sky130_fd_sc_hd__buf_2
 xreg 0 cmp 0 0 vdd vdd reg sky130_fd_sc_hd__dfxtp_1
 .ends output_case

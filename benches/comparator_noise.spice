@@ -15,6 +15,7 @@ vcm vcm 0 {vcm}
 vclk clock_source 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 xclkbuf clock_source 0 0 vdd vdd sysclk sky130_fd_sc_hd__clkbuf_4
 xclock sysclk vdd clk vdd 0 comparator_clock
+croute_clk clk 0 3f
 
 * array-loaded inputs; vin is the noise input in series with the p-side bottom plate
 xarray_p inp bottom_p sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3

@@ -17,6 +17,7 @@ vcm vcm 0 {vcm}
 vclk clock_source 0 pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
 xclkbuf clock_source 0 0 vdd vdd sysclk sky130_fd_sc_hd__clkbuf_4
 xclock sysclk vdd clk vdd 0 comparator_clock
+croute_clk clk 0 3f
 
 * array-loaded inputs
 * 100 ohm keeps the inputs within 0.03 mv of the ramp and lets kickback recover

@@ -62,4 +62,9 @@ xcomparator top_p top_n cmp_clk cmp_out cmp_outb vdd vss comparator
 xbuf_cmp cmp_out vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xbuf_cmpb cmp_outb vss vss vdd vdd cmp_unused sky130_fd_sc_hd__buf_2
 
+* routes between the drawn leaves, estimated until the floorplan is drawn
+* the decision buffers sit beside the comparator, so the route across the macro hangs on cmp
+cw_route_cmp cmp vss 10f
+cw_route_cmp_clk cmp_clk vss 3f
+
 .ends sar_adc
