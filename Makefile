@@ -26,7 +26,7 @@ spice/cap_array.spice: scripts/cap_array.py
 	$(PYTHON) scripts/cap_array.py > $@
 
 # drawn leaves, each from the kit's generators; Magic writes the GDS that sign-off reads
-LAYOUT_CELLS = cap_array
+LAYOUT_CELLS = cap_array bootstrap_switch
 LAYOUT_PICTURES = $(LAYOUT_CELLS:%=doc/%.png)
 
 layout:

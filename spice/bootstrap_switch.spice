@@ -58,15 +58,4 @@ xdischarge discharge hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * minimum: holds discharge at vdd while sampling, so xprotect sees at most vin
 xclamp discharge hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-* cw_boost_bottom includes the met3 plate of the boost capacitor
-cw_sample sample vss 4f
-cw_hold hold vss 2f
-cw_bottom_hold bottom_hold vss 1f
-cw_vin vin vss 3f
-cw_gate gate vss 3f
-cw_boost_top boost_top vss 2f
-cw_boost_bottom boost_bottom vss 10f
-cw_pass_control pass_control vss 1f
-cw_discharge discharge vss 2f
 .ends bootstrap_switch
