@@ -28,17 +28,21 @@ set devices {
 }
 
 # row from left to right; a link joins a net's track above the row to its track below
+# hold has only a weak pull-up, so its four devices sit together
 set row {
-    xinvp xlatep xclamp xinvn xlaten {link hold} {link bottom_hold} xdelay xbottom
-    xdischarge xprotect {link vdd} xstart xfollow xinput {link pass_control} {link gate}
-    xrelease xpass xcharge xmain
+    xlaten xdelay {link bottom_hold} xlatep xinvp xclamp xinvn {link hold} xdischarge xprotect
+    {link gate} {link vdd} xbottom xstart xfollow xinput {link pass_control} xrelease xpass xcharge xmain
 }
 
 # tracks on met3, counted away from the row
-set upper_tracks {gate pass_control vdd bottom_hold hold sample}
-set lower_tracks {vss vdd hold bottom_hold discharge gate pass_control vout vin boost_top boost_bottom}
+# The nets of xstart, xfollow and xmain take the nearest tracks below, so that a source and its drain run
+# side by side only briefly: charge that the bottom plate or the gate couples into pass_control at turn-off
+# holds xpass on, and vin couples into the held vout. hold, which has only a weak pull-up, is near the row
+# on both sides. Nets grouped in braces share a track, each on its own stretch of it.
+set upper_tracks {{gate hold} {pass_control bottom_hold} vdd sample}
+set lower_tracks {{pass_control vout hold} vin {boost_top bottom_hold} {boost_bottom discharge} gate vss vdd}
 set track_width 0.4
-set track_pitch 0.7
+set track_pitch 1.0
 
 # ring to ring: same well, different well, nfet beside pfet; one link adds link_gap
 set gap_same 0.4
@@ -115,7 +119,12 @@ drc off
 
 # devices from the kit generators, each in its own guard ring tied on its left side
 foreach {name model w l fingers body strips gate} $devices {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $fingers topc 1 botc 0 viagl 100]
+    set options {}
+    if {$name eq "xmain"} {
+        # met1 on the lower quarter of each strip only, where the drops leave, to keep vin off vout
+        set options {viasrc +25 viadrn +25}
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $fingers topc 1 botc 0 viagl 100 {*}$options]
     set file $out_dir/$cell.mag
     if {![file exists $file]} {
         load $cell
@@ -136,12 +145,12 @@ cellname create bootstrap_switch
 load bootstrap_switch
 box values 0 0 0 0
 
-# place the row with the ring tops level
-set row_top 0.0
+# place the row with the ring bottoms level, so that no source runs beside its drain for long
+set row_bottom 0.0
 set cursor $start_x
 set previous ""
 set pending_links {}
-set lower_limit 0.0
+set upper_limit 0.0
 foreach item $row {
     if {[lindex $item 0] eq "link"} {
         lappend pending_links [lindex $item 1]
@@ -169,7 +178,7 @@ foreach item $row {
     set pending_links {}
     set cursor [expr {$cursor + $gap}]
     set dx [expr {$cursor - $ring_left}]
-    set dy [expr {$row_top - $ring_top}]
+    set dy [expr {$row_bottom - $ring_bottom}]
     getcell $device($name,cell) child 0 0 parent [fmt $dx]um [fmt $dy]um
     set device($name,dx) $dx
     set device($name,dy) $dy
@@ -177,7 +186,7 @@ foreach item $row {
     set device($name,contacts) [lmap item $device($name,contacts) {shift $item $dx $dy}]
     set device($name,gates) [lmap item $device($name,gates) {shift $item $dx $dy}]
     set device($name,well) [lmap item $device($name,well) {shift $item $dx $dy}]
-    set lower_limit [expr {min($lower_limit, $ring_bottom + $dy)}]
+    set upper_limit [expr {max($upper_limit, $ring_top + $dy)}]
     set cursor [expr {$cursor + $ring_right - $ring_left}]
     set previous $name
     set previous_pfet $pfet
@@ -200,16 +209,20 @@ foreach name $row {
 }
 
 # track heights
-set upper_base [expr {$row_top + 1.0}]
+set upper_base [expr {$upper_limit + 1.0}]
 set index 0
-foreach net $upper_tracks {
-    set upper_y($net) [expr {$upper_base + $index * $track_pitch}]
+foreach entry $upper_tracks {
+    foreach net $entry {
+        set upper_y($net) [expr {$upper_base + $index * $track_pitch}]
+    }
     incr index
 }
-set lower_base [expr {$lower_limit - 1.0}]
+set lower_base [expr {$row_bottom - 1.0}]
 set index 0
-foreach net $lower_tracks {
-    set lower_y($net) [expr {$lower_base - $index * $track_pitch}]
+foreach entry $lower_tracks {
+    foreach net $entry {
+        set lower_y($net) [expr {$lower_base - $index * $track_pitch}]
+    }
     incr index
 }
 
@@ -325,7 +338,7 @@ set top_plate [bounds [shapes $out_dir/$cap.mag {mimcapcontact}]]
 set plate_contact [bounds [shapes $out_dir/$cap.mag {via3}]]
 load bootstrap_switch
 set cap_x [expr {([lindex [bounds $device(xstart,ring)] 0] + [lindex [bounds $device(xpass,ring)] 2]) / 2.0}]
-set cap_y [expr {$lower_y(boost_bottom) - $track_width / 2.0 - 1.4 - [lindex $plate 3]}]
+set cap_y [expr {$lower_y([lindex $lower_tracks end 0]) - $track_width / 2.0 - 1.4 - [lindex $plate 3]}]
 getcell $cap child 0 0 parent [fmt $cap_x]um [fmt $cap_y]um
 lassign [shift $top_plate $cap_x $cap_y] top_left top_bottom top_right top_top
 lassign [shift $plate_contact $cap_x $cap_y] contact_left contact_bottom contact_right contact_top
@@ -351,10 +364,10 @@ proc track {side net y} {
     }
     set left [expr {[tcl::mathfunc::min {*}$points] - 0.3}]
     set right [expr {[tcl::mathfunc::max {*}$points] + 0.3}]
-    if {$net in {vin sample vdd vss}} {
+    if {"$side $net" in {"lower vin" "upper sample" "lower vdd" "lower vss"}} {
         set left 0
     }
-    if {$net eq "vout"} {
+    if {"$side $net" eq "lower vout"} {
         set right $right_edge
     }
     set half [expr {$track_width / 2.0}]
@@ -362,11 +375,29 @@ proc track {side net y} {
     return [list $left [expr {$y - $half}] $right [expr {$y + $half}]]
 }
 
-foreach net $upper_tracks {
+foreach net [concat {*}$upper_tracks] {
     set upper_box($net) [track upper $net $upper_y($net)]
 }
-foreach net $lower_tracks {
+foreach net [concat {*}$lower_tracks] {
     set lower_box($net) [track lower $net $lower_y($net)]
+}
+
+# nets that share a track must keep met3 spacing between their stretches
+foreach side {upper lower} {
+    foreach entry [set ${side}_tracks] {
+        foreach first $entry {
+            foreach second $entry {
+                if {$first eq $second} {
+                    continue
+                }
+                set one [set ${side}_box($first)]
+                set two [set ${side}_box($second)]
+                if {[lindex $one 0] < [lindex $two 2] + 0.3 && [lindex $two 0] < [lindex $one 2] + 0.3} {
+                    error "$side tracks of $first and $second overlap"
+                }
+            }
+        }
+    }
 }
 
 # ports in the schematic's order, at the edges; inner nets labelled on their tracks
