@@ -28,10 +28,10 @@ set devices {
 }
 
 # row from left to right; a link joins a net's track above the row to its track below
-# hold has only a weak pull-up, so its four devices sit together
+# hold has only a weak pull-up, so its four devices sit together; both drains on gate are next to each other
 set row {
-    xlaten xdelay {link bottom_hold} xlatep xinvp xclamp xinvn {link hold} xdischarge xprotect
-    {link gate} {link vdd} xbottom xstart xfollow xinput {link pass_control} xrelease xpass xcharge xmain
+    xlaten xdelay {link bottom_hold} xlatep xinvp xclamp xinvn {link hold} xdischarge xbottom xstart
+    {link vdd} xprotect {link gate} xpass xrelease xcharge {link pass_control} xfollow xinput xmain
 }
 
 # tracks on met3, counted away from the row
@@ -40,7 +40,7 @@ set row {
 # holds xpass on, and vin couples into the held vout. hold, which has only a weak pull-up, is near the row
 # on both sides. Nets grouped in braces share a track, each on its own stretch of it.
 set upper_tracks {{gate hold} {pass_control bottom_hold} vdd sample}
-set lower_tracks {{pass_control vout hold} vin {boost_top bottom_hold} {boost_bottom discharge} gate vss vdd}
+set lower_tracks {{pass_control vout hold} vin {boost_top bottom_hold} boost_bottom gate discharge vss vdd}
 set track_width 0.4
 set track_pitch 1.0
 
@@ -337,7 +337,7 @@ set plate [bounds [shapes $out_dir/$cap.mag {metal3}]]
 set top_plate [bounds [shapes $out_dir/$cap.mag {mimcapcontact}]]
 set plate_contact [bounds [shapes $out_dir/$cap.mag {via3}]]
 load bootstrap_switch
-set cap_x [expr {([lindex [bounds $device(xstart,ring)] 0] + [lindex [bounds $device(xpass,ring)] 2]) / 2.0}]
+set cap_x [expr {([lindex [bounds $device(xbottom,ring)] 0] + [lindex [bounds $device(xinput,ring)] 2]) / 2.0}]
 set cap_y [expr {$lower_y([lindex $lower_tracks end 0]) - $track_width / 2.0 - 1.4 - [lindex $plate 3]}]
 getcell $cap child 0 0 parent [fmt $cap_x]um [fmt $cap_y]um
 lassign [shift $top_plate $cap_x $cap_y] top_left top_bottom top_right top_top
