@@ -9,7 +9,7 @@ file mkdir $out_dir
 
 # devices: generator, w, l, fingers, body, then the nets on the strips from left to right and on the gate
 set devices {
-    xinvp      pfet_01v8 0.42 0.25 1 vdd       {vdd hold}                sample
+    xinvp      pfet_01v8 0.42 0.15 1 vdd       {vdd hold}                sample
     xlatep     pfet_01v8 1.5  0.15 1 vdd       {vdd bottom_hold}         sample
     xclamp     pfet_01v8 0.42 0.15 1 vdd       {vdd discharge}           hold
     xinvn      nfet_01v8 0.42 0.15 1 vss       {vss hold}                sample

@@ -3,11 +3,13 @@
 .subckt bootstrap_switch vin vout sample vdd vss
 
 * hold phase
-* weak pull-up: hold rises after the bottom plate has started down, so the gate
-* never leads the discharge node by more than vdd. l = 0.25 um rather than 0.5:
-* the weaker device let sample's rising edge lift hold 0.1 v over vdd through
-* the pair's gate-drain overlap
-xinvp hold sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum pull-up: with the drawn wiring on hold, hold rises after the bottom plate
+* has started down, so the gate never leads the discharge node by more than vdd.
+* l = 0.15 um: on the extraction at ss, 0.25 um put the turn-off delay at vin = 0
+* at 0.38 ns against 0.2 ns, and 0.5 um let sample's rising edge lift hold 0.1 v
+* over vdd through the pair's gate-drain overlap. Without the wiring (schematic
+* alone) hold rises early and a channel sees 1.15 vdd at ss.
+xinvp hold sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum pull-down: hold falls within 0.1 ns of sample rising
 xinvn hold sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
