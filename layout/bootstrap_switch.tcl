@@ -28,7 +28,7 @@ set devices {
 }
 
 # row from left to right; a link joins a net's track above the row to its track below
-# hold has only a weak pull-up, so its four devices sit together; both drains on gate are next to each other
+# hold is pulled up by a minimum device, so its four devices sit together; both drains on gate are side by side
 set row {
     xlaten xdelay {link bottom_hold} xlatep xinvp xclamp xinvn {link hold} xdischarge xbottom xstart
     {link vdd} xprotect {link gate} xpass xrelease xcharge {link pass_control} xfollow xinput xmain
@@ -37,14 +37,14 @@ set row {
 # tracks on met3, counted away from the row
 # The nets of xstart, xfollow and xmain take the nearest tracks below, so that a source and its drain run
 # side by side only briefly: charge that the bottom plate or the gate couples into pass_control at turn-off
-# holds xpass on, and vin couples into the held vout. hold, which has only a weak pull-up, is near the row
+# holds xpass on, and vin couples into the held vout. hold, pulled up by a minimum device, is near the row
 # on both sides. Nets grouped in braces share a track, each on its own stretch of it.
 set upper_tracks {{gate hold} {pass_control bottom_hold} vdd sample}
 set lower_tracks {{pass_control vout hold} vin {boost_top bottom_hold} boost_bottom gate discharge vss vdd}
 set track_width 0.4
 set track_pitch 1.0
 
-# ring to ring: same well, different well, nfet beside pfet; one link adds link_gap
+# ring to ring: same well, different wells, nfet beside pfet, each link, before the main switch
 set gap_same 0.4
 set gap_wells 1.7
 set gap_mixed 0.8
