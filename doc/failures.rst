@@ -243,3 +243,39 @@ Port budgets shifted by an unbalanced clock
 Port read from a comment of the RTL
    The routed netlist writer takes the port order from rtl/sar_ctrl.sv and read the words "output register" in a comment as a port declaration, so ``make routed`` stopped with different ports in the RTL and the netlist. The comments were reworded.
 
+
+Leaf layouts
+------------
+
+Comparator clock slower on its extraction
+   The delay chain's inner nodes carry 3.0 to 3.6 fF of guard ring, gate bridge and metal2 against the 1 fF each that the schematic had estimated, and the comparator fired 1.60 ns after clk at ss where the converter had been verified at 1.2 ns. The four slow devices were shortened from 0.6 to 0.4 um, which gives 1.185 ns on the extraction.
+
+Kit cells rewritten by Magic
+   A bare ``writeall force`` in the clock's layout script also wrote the kit's dlclkp_1 and tapvpwrvgnd_1 views back into the PDK. Their drawing layers were compared with the kit's GDS afterwards and agree. The script now points each generated cell at the build folder and names those cells alone in ``writeall``.
+
+Generator moves the diffusion
+   With gate contacts on one side only, the MOS generator moves the diffusion 0.155 um down in an nfet and 0.18 um up in a pfet, and a drain via placed on the nominal centre left a met1 notch. The scripts take their landmarks from the moved centre.
+
+Comparator input pair in an ABBA row
+   dip and din extracted 0.7 fF apart, and the +1 mV case decided wrong at ss. The drains faced different neighbours, and the clkb rails coupled into the outer columns of dip alone. The pair is drawn as a cross quad whose two halves are mirror images.
+
+Residual imbalance of dip and din
+   With the cross quad, dip still extracted 0.02 fF above din, and at ff the 100 uV decisions went wrong. The inputs swap tracks at the axis, and a short metal2 trim under the lower shield brings the two within 0.0001 fF.
+
+Latch state offset from the latch's gate columns
+   The gate columns of xsr_np1 and xsr_nn1 ran 0.22 um beside the outp and outn columns for about 3 um. The gates jog off the columns just above their row.
+
+Slow switch turn-off from the hold wiring
+   9 fF on hold put the switch's turn-off delay at vin = 0 at 0.57 ns at ss. Grouping hold's four devices brought it to 0.38 ns, and xinvp at l = 0.15 um to 0.20 ns.
+
+Switch gate held by pass_control
+   On the first extraction pass_control coupled to gate and boost_bottom and held xpass on after turn-off, the gate stayed up for about 15 ns and the droop read 0.1 mV at ss. The track order and the positions of the links keep those drops short and apart.
+
+Input coupled into the held top plate
+   vin coupled 3.65 fF into vout through the main device's strips and the tracks above them. vout takes the first track and the strip metal of the main device is shortened, which leaves 1.77 fF.
+
+Capacitor top plate near other metal3
+   capm.11 failed where the boost capacitor's top plate lay within 1.34 um of other metal3 tracks. The capacitor sits 1.4 um below the lowest track, with both plates taken up on metal4.
+
+Converter benches slower on the extracted leaves
+   With the comparator, its clock and both switches extracted, a whole sign-off of signoff/firma.toml took 131 CPU-minutes with other simulations on the machine, over the 120 of the whole CI run. In that run the ramps took 4.7 to 5.5 CPU-minutes of analysis, the power bench 8.6 and each of the settle bench's three cases about 1.5 at every corner. The settle deck now steps at 20 ps, which at tt, ss and ff put msb_settle_ns, its early and late cases within 10 ps of the 5 ps run (2.3590 against 2.3579 ns at ss, 2.3693 against 2.3780 ns for the late case), vref_error_mv within 2 uV, and the overlap currents equal, in about 25 s a case where 5 ps took 90 s. The comparator offset deck searches a coarse ramp of 1 mV a decision and then two fine ramps of 50 uV, and the model bench runs it as it stands.
