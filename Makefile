@@ -5,10 +5,11 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY = build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SIGNOFF = signoff
 CONFIG = signoff/firma.toml
-# sign-off runs at most four simulations side by side: with eight on 8 cores the
-# shared cache and memory made each ramp take 5.6 to 6.2 CPU-minutes, with four
-# 4.6 to 5.1 (Design failures, Whole converter)
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# sign-off runs at most two simulations side by side. Each simulation's CPU time grows with the
+# others that share the cache and memory: with eight on 8 cores each ramp took 5.6 to 6.2
+# CPU-minutes, with four 4.6 to 5.1 on the schematic leaves and 4.8 to 6.0 on the extracted ones,
+# where the whole CI run took 130.8 CPU-minutes (Design failures, Leaf layouts)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 .PHONY: all rtl flow routed array gates layout png weights ramp sine sine_corners sine_no_delay logic curves offset crossings duty metastability wires tolerance tolerance_power test pytest signoff clean FORCE
 
@@ -153,7 +154,7 @@ signoff: all
 
 # runs outside CI, recorded in the README
 offset: layout
-	$(SIGNOFF) sim studies/comparator_offset.toml comparator_offset --corner tt --samples 30 --out build/offset
+	$(SIGNOFF) sim studies/comparator_offset.toml comparator_offset --corner tt --samples 30 --at ramp_reach=40e-3 --out build/offset
 
 crossings: all
 	$(SIGNOFF) run studies/crossings.toml

@@ -4,11 +4,20 @@ comparator offset: inputs at which the decision flips on slow differential ramps
 .include ../spice/comparator_clock.spice
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8e-9
 .param period=7.6923e-9 start=1e-9
-* coarse ramp: 1 mv a decision over +-40 mv, so that about five sigma of offset flips inside it
-.param ramp_centre=0 ramp_span=80e-3 decisions=80 direction=1
+* coarse ramp of 1 mv a decision over +-ramp_reach: 5 mv finds the offset without mismatch, and a
+* mismatch run needs +-40 mv, about five sigma
+.param ramp_reach=5e-3 coarse_step=1e-3
+.param ramp_centre=0 ramp_span={2 * ramp_reach} decisions={2 * ramp_reach / coarse_step} direction=1
+* fine ramps of 100 uv a decision over +-2 mv
+.param fine_span=4e-3 fine_decisions=40
 .csparam t_start={start}
 .csparam t_period={period}
-.csparam tstop={start + decisions * period + 4n}
+.csparam coarse_half_step={coarse_step / 2}
+.csparam tstop={start + 2 * ramp_reach / coarse_step * period + 4n}
+.csparam tstop_fine={start + fine_decisions * period + 4n}
+.csparam fine_span_c={fine_span}
+.csparam fine_decisions_c={fine_decisions}
+.csparam fine_half_step={fine_span / fine_decisions / 2}
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -41,7 +50,7 @@ save v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd)
 
 * each run is a plot of its own, so figures carried between runs are shell variables
 * the flip of each ramp lies between its decision and the one before, so half a step is taken off
-* coarse ramp up over +-40 mv
+* coarse ramp up
 tran 10p $&tstop 0 50p
 let half_vdd = v(vdd)[0] / 2
 meas tran t_flip when v(outp)=$&half_vdd rise=1
@@ -50,16 +59,16 @@ let t_cycle = t_start + cycle * t_period
 meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let coarse = vin_fire - 80e-3 / 80 / 2
+let coarse = vin_fire - coarse_half_step
 set coarse = $&coarse
 set cycle_coarse = $&cycle
 
-* fine ramps up and down over +-2 mv about the coarse flip, 50 uv a decision
+* fine ramps up and down about the coarse flip
 alterparam ramp_centre = $coarse
-alterparam ramp_span = 4e-3
-alterparam decisions = 80
+alterparam ramp_span = $&fine_span_c
+alterparam decisions = $&fine_decisions_c
 reset
-tran 10p $&tstop 0 50p
+tran 10p $&tstop_fine 0 50p
 let half_vdd = v(vdd)[0] / 2
 meas tran t_flip when v(outp)=$&half_vdd rise=1
 let cycle = floor((t_flip - t_start) / t_period)
@@ -67,14 +76,14 @@ let t_cycle = t_start + cycle * t_period
 meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let flip = vin_fire - 4e-3 / 80 / 2
+let flip = vin_fire - fine_half_step
 set flip_up = $&flip
 set cycle_up = $&cycle
 
 * falling ramp: outp rises at the first decision and falls at the flip
 alterparam direction = -1
 reset
-tran 10p $&tstop 0 50p
+tran 10p $&tstop_fine 0 50p
 let half_vdd = v(vdd)[0] / 2
 meas tran t_flip when v(outp)=$&half_vdd fall=1
 let cycle = floor((t_flip - t_start) / t_period)
@@ -82,7 +91,7 @@ let t_cycle = t_start + cycle * t_period
 meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let flip_down = vin_fire + 4e-3 / 80 / 2
+let flip_down = vin_fire + fine_half_step
 
 * the latch's held state favours a change of state, so it moves the two flips apart by the same amount
 * a flip at the first decision of a ramp lies outside it, and no figure is printed

@@ -145,7 +145,7 @@ A code is available 13 clock periods after its sampling instant (F2), and a new 
 Characteristics
 ---------------
 
-Each figure names its source: the transistor-level schematic with the extracted capacitor array (extracted), the schematic alone (schematic), or the real-number model on parameters from the same corner's block runs (model). Unless a figure names another run, every value is from the clean-clone CI run of revision 6f6653b, `signoff run signoff/firma.toml`.
+Each figure names its source: the transistor-level converter with its four drawn leaves (capacitor array, comparator, comparator clock and sampling switches) from their Magic extractions and the driver bank and kit cells from their schematics (extracted), or the real-number model on parameters from the same corner's block runs on those netlists (model). Unless a figure names another run, every value is from the clean-clone CI run of revision 9a73607, `signoff run signoff/firma.toml`. The README's results table gives the schematic figure of each row beside the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ Noise figures are estimates from ngspice's .noise at an operating point that sta
 Crossings and duty cycle
 ------------------------
 
-Each block's shortest bench was run once at the crossings of the operating ranges, outside CI (`signoff run studies/crossings.toml` on revision 6f6653b). The settle bench holds the extracted array, and every other figure is from the schematic.
+Each block's shortest bench was run once at the crossings of the operating ranges, outside CI (`signoff run studies/crossings.toml` on revision 6f6653b, before the comparator, its clock and the switch were drawn). The settle bench holds the extracted array, and every other figure is from the schematic with estimated wire loads. These crossings were not run again on the extractions.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +430,7 @@ Each block's shortest bench was run once at the crossings of the operating range
      - 1.033
      - 1.039
 
-The converter's ramp at ss with the clock at 48% and 52% duty (`signoff run studies/duty.toml` on revision 6f6653b, extracted array) converts every code centre of the ramp exactly (66 to 957), with 1.105 and 1.404 ns between the last decision and the registering edge less the 0.35 ns setup, against at least 0.3 ns.
+The converter's ramp at ss with the clock at 48% and 52% duty (`signoff run studies/duty.toml` on revision 6f6653b, extracted array and schematic leaves, not run again on the extractions) converts every code centre of the ramp exactly (66 to 957), with 1.105 and 1.404 ns between the last decision and the registering edge less the 0.35 ns setup, against at least 0.3 ns.
 
 Controller
 ----------
@@ -450,8 +450,8 @@ This row of the specification is not met, and it stays open with its best figure
      - Figure
      - Cause
    * - Every switch device, largest terminal pair over vdd, at most 1.0
-     - 1.028, 1.033 and 1.037 at tt, ss and ff (schematic)
-     - The kit buffer's own edges overshoot the rails on sample by about 55 mV, and a node held through an on-resistance overshoots by Cgd dV/dt Ron. The gate's stress against either terminal of the main switch meets its row (0.898 at most).
+     - 1.041, 1.062 and 1.030 at tt, ss and ff (extracted)
+     - The kit buffer's own edges overshoot the rails on sample by about 55 mV, and a node held through an on-resistance overshoots by Cgd dV/dt Ron. The gate's stress against either terminal of the main switch meets its row (0.879 at most).
 
 Layout
 ------
@@ -459,7 +459,22 @@ Layout
 .. image:: cap_array.png
    :width: 60%
 
-The capacitor array with its dummy ring measures 168.86 x 134.40 um (22,695 um2). The two halves are mirrored about the centre line, bits of 16 units and more are placed common-centroid within each half, and the top plates run on met4 crossing no bottom-plate route. The other blocks are schematics with estimated wire loads and are not yet drawn.
+The capacitor array with its dummy ring measures 168.86 x 134.40 um (22,695 um2). The two halves are mirrored about the centre line, bits of 16 units and more are placed common-centroid within each half, and the top plates run on met4 crossing no bottom-plate route.
+
+.. image:: comparator.png
+   :width: 30%
+
+The comparator measures 21.2 x 52.8 um (1,119.9 um2). Its input pair is a cross quad with a dummy at each end of both rows, and the tail, the latch's cross pairs, the resets and the NOR latch are mirrored about the pair's axis, with inp and inn, dip and din, lp and ln and outp and outn routed as mirrored pairs.
+
+.. image:: comparator_clock.png
+   :width: 60%
+
+The comparator clock measures 40.0 x 3.2 um (128.1 um2): the kit's dlclkp_1 and a tap cell from their library layouts beside one row of the delay chain's thirteen devices.
+
+.. image:: bootstrap_switch.png
+   :width: 50%
+
+The sampling switch measures 45.6 x 36.4 um (1,660.6 um2), one cell for both sides: its devices in one row, the main device in two fingers that share the drain on the top plate, and the boost capacitor below the bottom-plate devices. The driver bank and the controller's placement in the macro are not yet drawn, and the routes between leaves (cmp and cmp_clk) are estimated in the top-level netlist.
 
 Curves
 ------

@@ -197,3 +197,33 @@ Every part of the specification was built when the project was reviewed again. T
      - medium
      - The sine bench runs at ss in CI and at tt and ff once outside it (``make sine_corners``), the model bench runs the settle deck's aligned case alone, and the README's CPU table lists every run.
      - The CPU time that CI prints, within 120 minutes.
+
+Review of the drawn leaves
+--------------------------
+
+The comparator, its clock and the sampling switch were drawn, and each extraction was read net by net against the wire loads that its schematic had estimated before the converter's benches were run on the four extractions at tt, ss and ff. Findings 31 to 33 come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The comparator's drawn wiring (lp and ln 8.0 fF each, tail 28 fF and clkb 29 fF, against estimates of 2 to 3 fF) slows the decision at 1 mV at ss from 1.046 to 1.384 ns, doubles the regeneration time constant there (120.6 to 242.8 ps) and raises the latch state offset to about 0.5 mV at tt and ff, where the model has none. A placement with the NOR latch beside the latch's cross pairs took lp and ln to 6.5 fF and the decision to 1.356 ns, but then decided wrongly at ff at +1 mV with the latch already holding the right state, and was not kept.
+     - medium
+     - The kept layout meets the row with 0.12 ns to spare at ss, and the ramp's cmp_margin stays above 0.85 ns at every corner. The latch state offset is listed in signoff/pending as a term the model leaves out.
+     - comparator_delay and cmp_margin at every corner; the comparator row of signoff/comparator.toml; model_latch_state_offset in signoff/pending.
+   * - 32
+     - Removing the leaves' estimates also removed the routes between leaves that no cell draws yet: cmp from the comparator to the controller (10 fF, once on outp and outn) and cmp_clk from the clock leaf to the comparator (3 fF). Left on outp and outn, 10 fF would put the decision at ss at 1.52 ns, over the row.
+     - medium
+     - The decision buffers are to sit beside the comparator in the floorplan, so the long route hangs on cmp after the buffer. spice/sar_adc.spice and the comparator benches carry both routes as estimates until the floorplan is drawn.
+     - comparator_delay and cmp_margin, with the routes in place.
+   * - 33
+     - The switch's drawn boost nodes slow the gate's climb, so Ron at 1.2 V rises by about 15% (79.5 to 92.1 ohm at ss), the turn-off delay comes 0.1 to 0.2 ns later, and its change with vin widens, which moves the model's sampling instants.
+     - low
+     - The model bench and the sine bench take Ron and the turn-off delay from the switch bench on the extraction at each corner, and the sine bench compares the held values sample by sample.
+     - switch_ron; sine_held_diff; sndr_model and sfdr_model.

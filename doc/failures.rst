@@ -278,4 +278,4 @@ Capacitor top plate near other metal3
    capm.11 failed where the boost capacitor's top plate lay within 1.34 um of other metal3 tracks. The capacitor sits 1.4 um below the lowest track, with both plates taken up on metal4.
 
 Converter benches slower on the extracted leaves
-   With the comparator, its clock and both switches extracted, a whole sign-off of signoff/firma.toml took 131 CPU-minutes with other simulations on the machine, over the 120 of the whole CI run. In that run the ramps took 4.7 to 5.5 CPU-minutes of analysis, the power bench 8.6 and each of the settle bench's three cases about 1.5 at every corner. The settle deck now steps at 20 ps, which at tt, ss and ff put msb_settle_ns, its early and late cases within 10 ps of the 5 ps run (2.3590 against 2.3579 ns at ss, 2.3693 against 2.3780 ns for the late case), vref_error_mv within 2 uV, and the overlap currents equal, in about 25 s a case where 5 ps took 90 s. The comparator offset deck searches a coarse ramp of 1 mV a decision and then two fine ramps of 50 uV, and the model bench runs it as it stands.
+   With the comparator, its clock and both switches extracted, the clean-clone CI run of 9a73607 took 130.8 CPU-minutes, over its 120, with four simulations side by side. Its ramps took 4.8 to 6.0 CPU-minutes of analysis where the schematic leaves' took 3.9 to 4.6, the power bench 8.5, and the comparator offset deck, then a coarse ramp of 1 mV a decision over 40 mV of either sign and two fine ramps of 80 decisions, about 1 CPU-minute in each of its ten runs. The settle deck now steps at 20 ps, which at tt, ss and ff put msb_settle_ns, its early and late cases within 10 ps of the 5 ps run (2.3590 against 2.3579 ns at ss, 2.3693 against 2.3780 ns for the late case), vref_error_mv within 2 uV, and the overlap currents equal, in about 25 s a case where 5 ps took 90 s. The offset deck's coarse ramp reaches 5 mV of either sign without mismatch (20 mV for the model's drawn offset, 40 mV in `make offset`) and its fine ramps take 40 decisions of 100 uV, which read the offset at tt 0.170 mV against 0.145 mV in 26 s against 60 s. Sign-off runs two simulations side by side rather than four.

@@ -29,6 +29,9 @@ UNIT_MATCHING = 0.028
 # the settle deck at a 20 ps step: its step ratio and references as at 5 ps, in a third of the time;
 # the model takes them from the aligned case alone
 SETTLE_STEP = "20p"
+# the drawn offset's coarse search reaches about three sigma of the mismatch
+OFFSET_DRAWN_REACH = 20e-3
+
 # fixed seeds of the product mode: the comparator's mismatch draw and the model's own
 OFFSET_SEED = 7
 MODEL_SEED = 11
@@ -149,9 +152,10 @@ def block_runs(folder, header, netlist, corner, names=BLOCK_RUNS):
     def offset(seed=None):
         # the header's own seed stays, and ngspice warns of the second one
         extra = [".param MC_MM_SWITCH=1", f".option seed={seed}"] if seed else []
+        after = [f".param ramp_reach={OFFSET_DRAWN_REACH:g}"] if seed else []
         name = "offset_drawn" if seed else "offset"
         log = run_ngspice(folder / name, deck_text("benches/comparator_offset.spice", header, netlist, corner,
-                                                    extra))
+                                                    extra, after))
         return printed(log, ("offset_mv",), name)["offset_mv"]
 
     def comparator_noise():

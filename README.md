@@ -1,6 +1,6 @@
 # FIRMA
 
-FIRMA is a 10-bit, 10 MS/s fully differential SAR ADC hard macro in SKY130 for the digital control loop of a multiphase buck controller. It samples a 2.4 V peak-to-peak differential input on the top plates of two binary-weighted MIM arrays (511 units a side, no split bridge) and resolves it with merged capacitor switching: the first comparison is made on the sampled charge, and each later decision moves one bottom-plate pair from Vcm to Vref or ground, so the comparator's input common mode stays at Vcm. A synchronous controller on sky130_fd_sc_hd runs from a 130 MHz clock and takes 13 cycles a conversion (2.5 sampling, 10 comparisons, 0.5 reset). The comparator is fired about 1.2 ns after each rising edge at ss by comparator_clock, the kit's clock gate followed by a chain of the project's own inverters, so that the array settles in the low half plus that delay. The capacitor array is drawn in Magic and simulated from its extraction.
+FIRMA is a 10-bit, 10 MS/s fully differential SAR ADC hard macro in SKY130 for the digital control loop of a multiphase buck controller. It samples a 2.4 V peak-to-peak differential input on the top plates of two binary-weighted MIM arrays (511 units a side, no split bridge) and resolves it with merged capacitor switching: the first comparison is made on the sampled charge, and each later decision moves one bottom-plate pair from Vcm to Vref or ground, so the comparator's input common mode stays at Vcm. A synchronous controller on sky130_fd_sc_hd runs from a 130 MHz clock and takes 13 cycles a conversion (2.5 sampling, 10 comparisons, 0.5 reset). The comparator is fired about 1.2 ns after each rising edge at ss by comparator_clock, the kit's clock gate followed by a chain of the project's own inverters, so that the array settles in the low half plus that delay. The capacitor array, the comparator, its clock and the sampling switch are drawn in Magic and simulated from their extractions.
 
 ```
             bootstrap_switch         cap_array                      comparator
@@ -17,36 +17,37 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of revision 6f6653b, whose sign-off runs (`signoff run signoff/cap_array.toml` and `signoff run signoff/firma.toml`) write build/signoff/NAME/spec/table.md and keep each run's log. The capacitor array is simulated from its Magic extraction, capacitance only. Every other block is the schematic of spice/ with estimated wire loads, and the model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the same figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision 9a73607, whose sign-off runs (`signoff run` of signoff/firma.toml and of the four leaves' configurations) write build/signoff/NAME/spec/table.md and keep each run's log. Each cell gives the schematic figure, from the clean-clone CI run of 143402f, before the extracted one. In the schematic run only the capacitor array was simulated from its extraction, and the comparator, its clock and the sampling switches were the schematics of spice/ with estimated wire loads. In the extracted run all four drawn leaves are simulated from their Magic extractions, capacitance only, and only the driver bank and the kit cells are schematics. The model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the extracted figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 | | | met |
-| ramp_corners: the same at every corner, extracted array | at most 2 LSB | 0 | 0 | 0 | met |
-| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 | 1.261 | 2.281 | met |
-| cmp_margin_sine: the same on the transistor sine | at least 0.3 ns at ss | 1.998 (outside CI) | 1.056 | 2.268 (outside CI) | met |
-| gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% | +1.48% | +2.26% | |
-| offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | -2, 6, 2, -2 and -3 LSB; 3 sigma about the mean from -11.1 to +11.5 LSB | | | |
-| settle_msb: MSB settled to 0.5 LSB, extracted array | at most 3 ns at ss | 1.84 | 2.36 | 1.60 | met |
-| settle_msb_early and settle_msb_late: the same with dec8 ahead of act8 by ctrl_delay and after it by 0.3 ns | at most 3 ns | 1.84, 2.07 | 2.36, 2.38 | 1.60, 2.59 | met |
-| settle_overlap, _early and _late: largest current from one level to another in the MSB drivers | at most 100 uA | 2.0e-6 in each case | 3.5e-9 in each case | 5.7e-4 in each case | met |
-| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.141, 0.018 | 0.177, 0.010 | 0.010, 0.012 | met |
-| comparator_delay: decision at 1 mV | at most 1.5 ns | 0.537 | 1.046 | 0.404 | met |
-| comparator fires after clk rises (clkb at vdd/2) | 0.55 to 2.06 ns at ss | 0.936 | 1.203 | 0.815 | |
-| comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.292 | 0.186 | 0.632 | met |
-| power: vdd, vref and vcm at 10 MS/s, routed controller | at most 1.2 mW | 0.503 | | | met |
-| switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 79.4 | 79.5 | 95.5 | met |
-| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0010 | 0.0020 | 0.0020 | met |
-| switch_gate_stress: main switch's gate against either terminal, over vdd | at most 1.0 | 0.882 | 0.898 | 0.880 | met |
-| switch_channel_stress: every device of the switch, over vdd | at most 1.0 | 1.028 | 1.033 | 1.037 | missed after three attempts, pending |
-| sndr_model: SNDR, 4.9 MHz at -1 dBFS (model) | at least 55 dB at ss | 59.50 | 59.78 | 57.77 | met |
-| sfdr_model: SFDR (model) | at least 66 dB (stretch) | 71.0 | 70.1 | 69.9 | met |
-| dnl_model: largest DNL, extracted unit mismatch (model) | at most 0.5 LSB at ss (stretch) | 0.33 | 0.29 | 0.43 | met |
-| model_agreement: largest code difference on the ramp, model against transistors | at most 1 LSB | 0 | 0 | 0 | met |
-| sine_held_diff: largest held top-plate difference, model against transistors on the sine | at most 0.5 LSB at ss | 0.242 (outside CI) | 0.255 | 0.309 (outside CI) | met |
-| sine_code_diff: largest code difference on the sine | at most 1 LSB at ss | 1 (outside CI) | 0 | 1 (outside CI) | met |
+| ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 / 0 | | | met |
+| ramp_corners: the same at every corner | at most 2 LSB | 0 / 0 | 0 / 0 | 0 / 0.857 | met |
+| cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 / 1.828 | 1.261 / 0.855 | 2.281 / 2.148 | met |
+| cmp_margin_sine: the same on the transistor sine | at least 0.3 ns at ss | 1.998 / {SINE_MARGIN_TT} (outside CI) | 1.056 / 0.551 | 2.268 / {SINE_MARGIN_FF} (outside CI) | met |
+| gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% / +2.04% | +1.48% / +1.64% | +2.26% / +2.60% | |
+| offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | -2, 6, 2, -2 and -3 LSB, 3 sigma about the mean from -11.1 to +11.5 LSB / 0, -1.5, 0, 5.5 and -4.5 LSB, 3 sigma about the mean from -11.0 to +10.8 LSB | | | |
+| settle_msb: MSB settled to 0.5 LSB | at most 3 ns at ss | 1.84 / 1.84 | 2.36 / 2.36 | 1.60 / 1.59 | met |
+| settle_msb_early and settle_msb_late: the same with dec8 ahead of act8 by ctrl_delay and after it by 0.3 ns | at most 3 ns | 1.84, 2.07 / 1.85, 2.07 | 2.36, 2.38 / 2.36, 2.37 | 1.60, 2.59 / 1.59, 2.60 | met |
+| settle_overlap, _early and _late: largest current from one level to another in the MSB drivers | at most 100 uA | 2.0e-6 / 2.0e-6 in each case | 3.5e-9 / 3.5e-9 in each case | 5.7e-4 / 5.7e-4 in each case | met |
+| settle_vref and settle_vcm: references at the comparison instant | at most 1 mV | 0.141, 0.018 / 0.144, 0.018 | 0.177, 0.010 / 0.178, 0.010 | 0.010, 0.012 / 0.011, 0.012 | met |
+| comparator_delay: decision at 1 mV | at most 1.5 ns | 0.537 / 0.702 | 1.046 / 1.384 | 0.404 / 0.522 | met |
+| comparator fires after clk rises (clkb at vdd/2) | 0.55 to 2.06 ns at ss | 0.936 / 0.969 | 1.203 / 1.277 | 0.815 / 0.812 | |
+| comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.292 / 0.228 | 0.186 / 0.147 | 0.632 / 0.435 | met |
+| comparator_offset_nominal: comparator offset without mismatch, mean of the flips on rising and falling ramps, magnitude | at most 0.5 mV | 0.002 / 0.145 | 0.005 / 0.053 | 0.012 / 0.256 | met |
+| power: vdd, vref and vcm at 10 MS/s, routed controller | at most 1.2 mW | 0.503 / 0.543 | | | met |
+| switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 79.4 / 87.7 | 79.5 / 92.1 | 95.5 / 104.6 | met |
+| switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0010 / 0.0588 | 0.0020 / 0.0760 | 0.0020 / 0.0041 | met |
+| switch_gate_stress: main switch's gate against either terminal, over vdd | at most 1.0 | 0.882 / 0.863 | 0.898 / 0.879 | 0.880 / 0.866 | met |
+| switch_channel_stress: every device of the switch, over vdd | at most 1.0 | 1.028 / 1.041 | 1.033 / 1.062 | 1.037 / 1.030 | missed after three attempts, pending |
+| sndr_model: SNDR, 4.9 MHz at -1 dBFS (model) | at least 55 dB at ss | 59.50 / 59.97 | 59.78 / 60.29 | 57.77 / 58.93 | met |
+| sfdr_model: SFDR (model) | at least 66 dB (stretch) | 71.0 / 75.5 | 70.1 / 76.3 | 69.9 / 73.2 | met |
+| dnl_model: largest DNL, extracted unit mismatch (model) | at most 0.5 LSB at ss (stretch) | 0.33 / 0.29 | 0.29 / 0.28 | 0.43 / 0.33 | met |
+| model_agreement: largest code difference on the ramp, model against transistors | at most 1 LSB | 0 / 0 | 0 / 0 | 0 / 1 | met |
+| sine_held_diff: largest held top-plate difference, model against transistors on the sine | at most 0.5 LSB at ss | 0.242 / {SINE_HELD_TT} (outside CI) | 0.255 / 0.279 | 0.309 / {SINE_HELD_FF} (outside CI) | met |
+| sine_code_diff: largest code difference on the sine | at most 1 LSB at ss | 1 / {SINE_CODE_TT} (outside CI) | 0 / 1 | 1 / {SINE_CODE_FF} (outside CI) | met |
 | logic_bench: failed checks of the controller's self-checking bench | at most 0 | 0 | | | met |
-| logic_checked: conversions checked against the model | at least 1,024 | 1,059 | | | met |
+| logic_checked: conversions checked against the model | at least 1,024 | 1059 | | | met |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | met |
 | flow_violations: routing violations of the controller's flow | at most 0 | 0 | | | met |
 | flow_setup_slack: worst setup slack, slow and fast libraries | at least 0 ns | 0.077 (slow), 0.018 (fast) | | | met |
@@ -55,10 +56,15 @@ The figures below come from one clean-clone `bash .ci/run` of revision 6f6653b, 
 | flow_removal_slack: worst removal slack from the reset synchroniser | at least 0 ns | 0.554 (slow), 0.228 (fast) | | | met |
 | cap_array area, drawn with its dummy ring | at most 28,900 um2 | 22,695 | | | met |
 | cap_array weights: largest bit weight error, extracted | at most 0.1 LSB | 0.013 | 0.011 | 0.016 | met |
+| comparator decision at 1 mV, the comparator alone (signoff/comparator.toml) | at most 1.5 ns at ss | | 1.027 / 1.345 | | met |
+| comparator clock: comparator fire after clk, the clock leaf alone (signoff/comparator_clock.toml) | 0.55 to 2.06 ns at ss | | 1.192 / 1.185 | | met |
+| bootstrap_switch: Ron at vin = 1.2 V, the switch alone (signoff/bootstrap_switch.toml) | at most 150 ohm at ss | | 78.7 / 86.5 | | met |
 
-The logic and flow rows have no corner of their own and are reported at tt. The sine rows run at ss in CI, and the tt and ff figures marked outside CI come from `make sine_corners` on the same revision (Sine on transistors). The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at every corner, the code centres aimed at. The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together, and their draws differ from those of earlier revisions because the driver bank's devices, and with them the order of the mismatch draws, have changed.
+The logic and flow rows have no corner of their own and are reported at tt, and the flow, logic and array rows do not depend on the three new layouts, so their figures are the same in both runs. The sine rows run at ss in CI, and the tt and ff figures marked outside CI come from `make sine_corners` on the same revision (Sine on transistors). The schematic figures of comparator_offset_nominal and of the three leaf rows were not part of the CI run of 143402f: they come from the same decks, run with `signoff sim` on the schematics of 143402f with their estimated loads, outside CI. The converter ramp's eight codes are 66, 193, 320, 447, 576, 703, 830 and 957 at tt and ss, the code centres aimed at. At ff the lowest input reads 65, so the endpoint fit leaves 0.857 LSB there, and the model, which has no latch state offset, reads 66 (model_latch_state_offset in signoff/pending). The gain error is the top-plate parasitic and the 511/512 ratio, as the transfer floor(v / w) + 512 with w = 1.2 V / (511 + p) predicts. The offset samples move every code together.
 
-The power figure counts vdd, vref and vcm over three conversions after start-up (0.5029 mW: vdd 0.4685 mW, of which the controller's own supply takes 0.3050 mW, vref 0.0352 mW, vcm -0.0008 mW). Its controller is the flow's routed netlist at transistor level (Controller flow), with its clock network and each net's extracted wire capacitance to vss. The controller before its decision registers took gated clocks, with 64 registers where this one has 39 and 19 clock gates, gave 0.5118 mW in the CI run of bbcaa2f, when the bench did not yet separate the controller's supply.
+On the extracted leaves the decision at 1 mV is 0.34 ns slower at ss, which takes the same from cmp_margin, and the switch's Ron is about 15% higher, because the drawn wiring on the comparator's inner nodes and on the switch's boost nodes is several times what the schematics had estimated (Leaf layouts). Both rows keep their margins. The comparator's noise estimate is lower on the extraction, and at ss, where the noise bench integrates over 0.76 ns on the extraction against 0.50 ns on the schematic, that longer integration is the reason.
+
+The power figure counts vdd, vref and vcm over three conversions after start-up (0.5435 mW: vdd 0.5091 mW, of which the controller's own supply takes 0.3056 mW, vref 0.0351 mW, vcm -0.0007 mW). Its controller is the flow's routed netlist at transistor level (Controller flow), with its clock network and each net's extracted wire capacitance to vss. On the schematic leaves it read 0.5029 mW, with vdd at 0.4685 mW, so the drawn leaves' wiring adds 0.041 mW, nearly all of it on vdd.
 
 ### Top-plate parasitic
 
@@ -66,12 +72,13 @@ The ramp calibrates p on the converter's own MSB step in its first conversion, h
 
 | p (units of the mean unit) | tt | ss | ff |
 |---|---|---|---|
-| ramp calibration | 10.44 | 8.56 | 12.56 |
-| settle bench, from step_ratio 0.49101, 0.49258, 0.48898 | 10.37 | 8.71 | 12.54 |
-| difference | 0.07 | 0.15 | 0.02 |
+| ramp calibration | 11.44 | 9.40 | 13.74 |
+| settle bench, from step_ratio 0.49010, 0.49181, 0.48789 | 11.34 | 9.52 | 13.70 |
+| difference | 0.10 | -0.12 | 0.04 |
+| ramp calibration on the schematic leaves, CI run of 143402f | 10.44 | 8.56 | 12.56 |
 | array alone, extracted (array bench of signoff/cap_array.toml) | 6.91 | 5.79 | 8.31 |
 
-The rest of p is the comparator's input pair, the sampling switch and the wiring outside the array.
+The rest of p is the comparator's input pair, the sampling switch and the wiring outside the array. The drawn comparator and switches add about one unit to what their schematics gave.
 
 ### Capacitor array layout
 
@@ -100,6 +107,28 @@ msb_settle_ns on revision 6f6653b (SIGNOFF PASS of studies/wires.toml, interlock
 | ss, 125 C | 2.157 | 2.181 | 2.197 |
 
 The MSB step first overshoots by about 10 mV at 1.2 ns, and its settling time is set by the tail that follows, which the wires damp, so the ladder settles 0.6% sooner at ss and 1.9% later at 125 C. At ss with the clock at 52% duty the comparator fires 3.062 ns after act8 reaches the drivers (the low half of 3.653 ns, less ctrl_delay and the bridge and buffer, plus the comparator's fire time of 1.203 ns), 3.115 ns at 125 C. The ladder's 2.343 ns is 22% inside the 3 ns row and 23% inside that time, so no route was widened.
+
+### Leaf layouts
+
+The comparator, its clock and the sampling switch are drawn like the array, each by a short Magic script in layout/ that places the kit's device generators and paints the wiring, and each is signed off alone in a configuration of its own: DRC in KLayout and Magic, LVS against its schematic in spice/, capacitance extraction and one row on a bench of the leaf alone. Their schematics have lost their estimated wire loads, and every converter bench simulates the four extractions together. The two routes between leaves that no drawn cell holds yet, cmp from the decision buffer beside the comparator to the controller (10 fF) and cmp_clk from the clock leaf to the comparator (3 fF), are estimated in spice/sar_adc.spice and in the comparator benches.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Row, bench of the leaf alone | Limit | ss, extracted |
+|---|---|---|---|---|---|---|
+| comparator | 21.2 x 52.8 | 1,119.9 | 151.8 | decision at 1 mV, comparator_decision | at most 1.5 ns | 1.345 |
+| comparator_clock | 40.0 x 3.2 | 128.1 | 35.9 | comparator fire after clk, clock_fire | 0.55 to 2.06 ns | 1.185 |
+| bootstrap_switch | 45.6 x 36.4 | 1,660.6 | 105.1 | Ron at vin = 1.2 V, switch_ron | at most 150 ohm | 86.5 |
+
+![comparator](doc/comparator.png)
+
+The comparator's input pair is a cross quad in two rows (D A A | B B D over D B B | A A D, with dummies on vdd), so that each input's devices and the drains on dip and din are mirror images about the pair's axis. The tail's six 4 um fingers sit above it, three either side of the axis, and the latch's cross pairs, the resets and the NOR latch's halves below it, each pair mirrored about the same axis. inp and inn swap tracks at the axis, dip and din run between two vdd shields, and a 0.565 um metal2 trim on one din column brings dip and din within 0.0001 fF of each other. lp and ln reach the NOR latch two rows down and carry 8.0 fF each, four times the 2 fF that the schematic had estimated. That wiring, with tail and clkb at 28 and 29 fF, is most of the 0.33 ns by which the decision at ss is slower than on the schematic with its estimates.
+
+![comparator clock](doc/comparator_clock.png)
+
+comparator_clock places the kit's dlclkp_1 and a tap cell from their library layouts at the left of one row and the chain's thirteen devices to their right, the four slow ones among them, on the rails of the kit cell. Each inner node of the chain carries 3.0 to 3.6 fF where 1 fF had been estimated, so the slow devices were shortened from 0.6 to 0.4 um to keep the comparator's fire at ss near the 1.2 ns at which the converter was verified (Design failures, Leaf layouts).
+
+![sampling switch](doc/bootstrap_switch.png)
+
+bootstrap_switch is one cell for both sides: its seventeen devices in one row between met3 tracks, vin on the left edge and vout on the right, and the boost capacitor below the bottom-plate devices with both plates taken up on metal4. The main device has two fingers that share the drain on vout. xcharge, xpass and xrelease share an nwell on boost_top, apart from the vdd nwell of xinvp, xlatep and xclamp. 18.9 fF of the boost nodes' wiring lies between the capacitor's two plates and adds to it, while the rest slows the gate's climb, so Ron at ss reads 86.5 ohm on the extraction against 76.2 ohm on the schematic. vin couples 1.77 fF into vout.
 
 ### Crossings and duty cycle
 
@@ -131,20 +160,20 @@ The ramp at ss with the clock at 48% and 52% duty ran on revision 6f6653b by `si
 
 ### Comparator decisions on small inputs
 
-The comparator bench times decisions at 1 mV, 100 uV, 10 uV and 1 uV of either sign on the array-loaded floating inputs, with the SR latch starting opposite to the decision. The SR latch's held state loads the StrongARM's outputs unequally, which acts as an input offset in favour of a change of state. The bench solves for that offset from the StrongARM's decision time at 1 mV and 3 mV with the latch in either state (latch_offset_uv), and takes the regeneration time constant tau_regen_ps as the slope of decision time from 100 uV to 1 uV against ln(1 / (vin + offset)). A plain slope reads 46.5 ps at ss, because below the offset the decision time stops growing (Design failures, Comparator). From the CI run of 6f6653b (schematic):
+The comparator bench times decisions at 1 mV, 100 uV, 10 uV and 1 uV of either sign on the array-loaded floating inputs, with the SR latch starting opposite to the decision. The SR latch's held state loads the StrongARM's outputs unequally, which acts as an input offset in favour of a change of state. The bench solves for that offset from the StrongARM's decision time at 1 mV and 3 mV with the latch in either state (latch_offset_uv), and takes the regeneration time constant tau_regen_ps as the slope of decision time from 100 uV to 1 uV against ln(1 / (vin + offset)). A plain slope reads 46.5 ps at ss on the schematic, because below the offset the decision time stops growing (Design failures, Comparator). Each cell gives the schematic figure from the CI run of 143402f before the extracted one from the CI run of 9a73607:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| decision at 1 mV (ns) | 0.537 | 1.046 | 0.404 |
-| decision at 100 uV (ns) | 0.594 | 1.305 | 0.423 |
-| decision at 10 uV (ns) | 0.620 | 1.475 | 0.427 |
-| decision at 1 uV (ns) | 0.625 | 1.519 | 0.427 |
-| tau_regen_ps | 32.8 | 120.6 | 22.3 |
-| latch_offset_uv | 61.4 | 19.2 | 489 |
+| decision at 1 mV (ns) | 0.537 / 0.702 | 1.046 / 1.384 | 0.404 / 0.522 |
+| decision at 100 uV (ns) | 0.594 / 0.750 | 1.305 / 1.637 | 0.423 / 0.566 |
+| decision at 10 uV (ns) | 0.620 / 0.760 | 1.475 / 1.706 | 0.427 / 0.579 |
+| decision at 1 uV (ns) | 0.625 / 0.761 | 1.519 / 1.715 | 0.427 / 0.581 |
+| tau_regen_ps | 32.8 / 66.9 | 120.6 / 242.8 | 22.3 / 90.1 |
+| latch_offset_uv | 61.4 / 533 | 19.2 / 259 | 489 / 552 |
 
-At ff the offset is far above the small inputs, so the three small-input times all sit near 0.5 mV of effective input and tau there is poorly conditioned.
+On the extraction the latch state offset is about 0.5 mV at tt and ff, well above the small inputs, so the small-input times sit near that effective input and tau there is poorly conditioned, as it was at ff on the schematic. The offset bench reads the same effect as half the distance between the flips of its rising and falling ramps: 0.447, 0.220 and 0.372 mV at tt, ss and ff on the extraction, against 0.046, 0.020 and 0.397 mV on the schematic.
 
-`make metastability` on revision 6f6653b runs the comparator, comparator_noise and settle benches at ss and then firma/metastability.py. At 48% duty a decision has 2.088 ns from the comparator's clock to its latch output before it misses the falling edge that registers it (the high half and the clock buffer's own stretch, less the clock path, the cmp buffer and the 0.35 ns setup). With t = t0 + tau ln(1 V / u) fitted within 0.045 ps, the decisions that miss it lie within an input window of +-0.181 uV about the latch's offset. For an input at the 511/512 transition, with the comparator's 0.186 mV of noise and 2.309 mV a code, 7.7e-4 conversions in every one miss the edge at their first decision, about 7,700 a second at 10 MS/s, and the later decisions, whose residues are then one code or more (over 12 sigma of the noise), add nothing measurable. Such a decision costs one code, because the array and the code both take the decision from the same dec register, and an input within 0.2 uV of the transition reads 511 or 512 with nearly equal chance from noise alone.
+`make metastability` on revision 6f6653b, on the schematic leaves and not repeated on the extractions, runs the comparator, comparator_noise and settle benches at ss and then firma/metastability.py. At 48% duty a decision has 2.088 ns from the comparator's clock to its latch output before it misses the falling edge that registers it (the high half and the clock buffer's own stretch, less the clock path, the cmp buffer and the 0.35 ns setup). With t = t0 + tau ln(1 V / u) fitted within 0.045 ps, the decisions that miss it lie within an input window of +-0.181 uV about the latch's offset. For an input at the 511/512 transition, with the comparator's 0.186 mV of noise and 2.309 mV a code, 7.7e-4 conversions in every one miss the edge at their first decision, about 7,700 a second at 10 MS/s, and the later decisions, whose residues are then one code or more (over 12 sigma of the noise), add nothing measurable. Such a decision costs one code, because the array and the code both take the decision from the same dec register, and an input within 0.2 uV of the transition reads 511 or 512 with nearly equal chance from noise alone.
 
 ### Real-number model
 
@@ -172,25 +201,25 @@ The switch bench measures the turn-off delay on a copy of the converter's own sa
 
 Unit mismatch is 2.8% over the square root of the extracted unit's area in um2, 1.4% for the 2 x 2 um unit (Design review, finding 14), drawn for each bit as the sum of its units. The sine is 4,096 samples of 2,007 cycles at -1 dBFS of the nominal 2.4 V full scale, and DNL and INL come from code density on a slow ramp of 20,480 conversions over 103% of the full scale, with INL against the line through the end transitions. SNDR, SFDR and ENOB follow IEEE Std 1241 with no window, and ENOB is referred to the full scale. The settle deck's 20 ps step gives the same step ratio to five digits as its own 5 ps run (Design failures, Real-number model).
 
-The figures below come from the model bench in the clean-clone CI run of 6f6653b.
+The figures below come from the model bench, each cell the schematic leaves' figure from the CI run of 143402f before the extracted leaves' one from the CI run of 9a73607.
 
 | Figure (model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| sndr_model: SNDR, 4.9 MHz at -1 dBFS | at least 55 dB at ss | 59.50 | 59.78 | 57.77 |
-| sfdr_model: SFDR | at least 66 dB (stretch) | 71.0 | 70.1 | 69.9 |
-| ENOB | reported | 9.73 | 9.78 | 9.44 |
-| dnl_model: largest DNL | at most 0.5 LSB at ss (stretch) | 0.33 | 0.29 | 0.43 |
-| largest INL | reported | 0.50 | 0.40 | 0.55 |
-| model_agreement: largest code difference on the ramp | at most 1 LSB | 0 | 0 | 0 |
-| p from the settle deck (units) | | 10.37 | 8.71 | 12.54 |
-| Ron at 0 V and 1.2 V (ohm) | | 65.7, 79.4 | 62.2, 79.5 | 81.0, 95.5 |
-| turn-off delay at 0 V and 1.2 V (ns) | | 0.182, 0.053 | 0.172, 0.013 | 0.164, 0.039 |
-| comparator offset, nominal and drawn (mV) | | -0.21, 8.00 | -0.20, 7.00 | -0.22, 7.50 |
-| comparator noise (mV rms, estimate) | | 0.29 | 0.19 | 0.63 |
+| sndr_model: SNDR, 4.9 MHz at -1 dBFS | at least 55 dB at ss | 59.50 / 59.97 | 59.78 / 60.29 | 57.77 / 58.93 |
+| sfdr_model: SFDR | at least 66 dB (stretch) | 71.0 / 75.5 | 70.1 / 76.3 | 69.9 / 73.2 |
+| ENOB | reported | 9.73 / 9.80 | 9.78 / 9.86 | 9.44 / 9.63 |
+| dnl_model: largest DNL | at most 0.5 LSB at ss (stretch) | 0.33 / 0.29 | 0.29 / 0.28 | 0.43 / 0.33 |
+| largest INL | reported | 0.50 / 0.34 | 0.40 / 0.37 | 0.55 / 0.56 |
+| model_agreement: largest code difference on the ramp | at most 1 LSB | 0 / 0 | 0 / 0 | 0 / 1 |
+| p from the settle deck (units) | | 10.37 / 11.34 | 8.71 / 9.52 | 12.54 / 13.70 |
+| Ron at 0 V and 1.2 V (ohm) | | 65.7, 79.4 / 67.3, 87.7 | 62.2, 79.5 / 64.1, 92.1 | 81.0, 95.5 / 81.9, 104.6 |
+| turn-off delay at 0 V and 1.2 V (ns) | | 0.182, 0.053 / 0.188, 0.093 | 0.172, 0.013 / 0.205, 0.083 | 0.164, 0.039 / 0.161, 0.072 |
+| comparator offset, nominal and drawn less nominal (mV) | | -0.21, 8.00 / 0.14, 5.03 | -0.20, 7.00 / 0.05, 4.30 | -0.22, 7.50 / 0.26, 2.85 |
+| comparator noise (mV rms, estimate) | | 0.29 / 0.23 | 0.19 / 0.15 | 0.63 / 0.44 |
 
-SNDR is lowest at ff, where the comparator's noise is largest. The agreement mode converts the transistor ramp's eight inputs to the same codes at every corner. SFDR fell from about 77 dB to about 70 dB when the model took the turn-off delay, whose change with vin samples each side at a different instant, in line with the 69.7 dB that a sampler-only sine of the switch gave at ss (Design review, Review of the built specification). The drawn offsets differ from earlier revisions because the driver bank's new devices changed the order of the mismatch draws.
+SNDR is lowest at ff, where the comparator's noise is largest. On the extracted leaves the agreement mode converts the transistor ramp's eight inputs to the same codes at tt and ss; at ff the lowest input reads 65 on transistors and 66 in the model, which leaves out the comparator's latch state offset (signoff/pending). SFDR rose from about 70 dB to 73 to 76 dB on the extracted switch, whose turn-off delay spreads less over the input range (0.122 ns from 0 to 1.2 V at ss, against 0.159 ns on the schematic). The comparator offsets are now the mean of the flips on rising and falling ramps, so the nominal offset no longer carries the latch state offset, and the drawn offset comes from the same seed on a different search, so the two columns are not comparable draw for draw.
 
-`make curves` runs longer records of the model outside CI. On the parameters of the ss model bench run in the CI run of 6f6653b (`python3 -m firma.model_curves`), a 16,384-sample sine reads 59.78 dB of SNDR and 70.3 dB of SFDR. SNDR falls from 60.14 dB at 27 kHz to 59.78 dB at 4.9 MHz and SFDR from about 77 dB to 70.1 dB, as the turn-off delay's change with vin matters more on a faster input. A ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.47 to 60.06 dB, SFDR from 66.32 to 71.98 dB and DNL from 0.236 to 0.485 LSB. doc/datasheet.rst shows these curves.
+`make curves` runs longer records of the model outside CI. On the schematic leaves, on the parameters of the ss model bench run in the CI run of 6f6653b (`python3 -m firma.model_curves`), a 16,384-sample sine reads 59.78 dB of SNDR and 70.3 dB of SFDR. SNDR falls from 60.14 dB at 27 kHz to 59.78 dB at 4.9 MHz and SFDR from about 77 dB to 70.1 dB, as the turn-off delay's change with vin matters more on a faster input. A ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.47 to 60.06 dB, SFDR from 66.32 to 71.98 dB and DNL from 0.236 to 0.485 LSB. doc/datasheet.rst shows these curves.
 
 ### Sine on transistors
 
@@ -219,17 +248,18 @@ The figures come from the logic bench in the CI run of 6f6653b, on the RTL, and 
 
 ### Planted faults
 
-Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it. The figures are from the CI run of 6f6653b, and the reset fault's removal slack from `make flow` and the flow bench on a patched copy.
+Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it. The figures are from the CI run of {REV}, and the reset fault's removal slack from `make flow` and the flow bench on a patched copy of 6f6653b.
 
 | Patch | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | cap_array_bit3_unit_on_bit2.patch | one unit of bit 3 strapped to bit 2's track | LVS of the array (signoff/cap_array.toml) | LVS mismatch |
-| comparator_tail_tenth.patch | the comparator's tail drawn 2.4 um wide instead of 24 um | comparator_delay | 1.771 ns at ss, against at most 1.5 |
-| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd | sndr_model at ss | 44.76 dB at ss, against at least 55 |
-| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | 529 failed checks |
-| sar_ctrl_raw_reset.patch | the falling-edge registers reset from the raw rst_n pin instead of the synchroniser | flow_recovery_slack, after `make flow` on the patched copy | -3.945 ns, against at least 0 (removal -1.261 ns) |
+| comparator_clock_d3_strapped_to_vss.patch | the rail strap of the third stage's slow device drawn on its drain, which shorts d3 to vss | LVS of the clock leaf (signoff/comparator_clock.toml) | LVS mismatch |
+| comparator_tail_tenth.patch | the comparator's tail drawn with fingers of 0.42 um instead of 4 um, 2.52 um in all against 24 um, in the layout and the schematic alike | comparator_delay | no decision within the evaluation half at ss |
+| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd, in the layout and the schematic alike | sndr_model at ss (signoff/firma.toml), and the ron row of signoff/bootstrap_switch.toml | {SNDR_FAULT} dB at ss, against at least 55 |
+| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | {D0_FAULT} failed checks |
+| sar_ctrl_raw_reset.patch | the falling-edge registers reset from the raw rst_n pin instead of the synchroniser | flow_recovery_slack, after `make flow` on the patched copy | {RESET_FAULT} ns, against at least 0 (removal -1.261 ns) |
 
-Halving the comparator's tail, the first slip tried, moved the decision at ss from 1.046 to only 1.109 ns, which the row does not catch, so the planted slip is the misplaced decimal point. The switch fault is aimed at the model's SNDR as the specification asks: its bench reruns the switch, settle, comparator and ramp decks on the faulty switch, and the model takes the switch's on-resistance from them.
+Halving the comparator's tail, the first slip tried on the schematic, moved the decision at ss from 1.046 to only 1.109 ns, which the row does not catch, so the planted slip is a tenth of the tail. Since the converter's benches simulate the extractions, the comparator and switch faults patch the layout script with the schematic, as a slip made in both would be, and LVS still passes on them. The kit's narrowest pfet is 0.42 um, so the tenth is drawn at that width. The switch fault is aimed at the model's SNDR as the specification asks: its bench reruns the switch, settle, comparator and ramp decks on the faulty switch, and the model takes the switch's on-resistance from them.
 
 ### CPU time
 
@@ -298,7 +328,7 @@ The fast library's port budget is the closest figure: the latest gated register 
 
 `signoff` is a tool that the project needs: it runs the benches at every corner and holds each figure to the specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
-Two configurations are signed off in CI. signoff/firma.toml (kind models) holds every locked row and the project's own rows on the transistor benches, with the capacitor array simulated from its extracted layout, the model bench, the controller's logic and flow benches, and four planted faults (Planted faults). signoff/cap_array.toml (kind analog) holds the drawn array alone: DRC in KLayout and Magic, LVS against spice/cap_array.spice, capacitance extraction, its area and its bit weights, and the planted layout fault.
+Five configurations are signed off in CI. signoff/firma.toml (kind models) holds every locked row and the project's own rows on the transistor benches, with the four drawn leaves simulated from their extracted layouts, the model bench, the controller's logic and flow benches, and four planted faults (Planted faults). Each drawn leaf has a configuration of kind analog that holds it alone: DRC in KLayout and Magic, LVS against its schematic in spice/, capacitance extraction and its own rows. signoff/cap_array.toml judges the array's area and bit weights and catches a planted layout fault, signoff/comparator.toml the comparator's decision at 1 mV, signoff/comparator_clock.toml the comparator's fire after clk and a planted layout fault, and signoff/bootstrap_switch.toml the switch's Ron with the unboosted switch planted in its layout.
 
 ## Use
 
@@ -307,7 +337,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the co-simulated controller, takes the controller through the OpenROAD flow and types out its routed netlist, draws the array's layout, runs the pytest suite and then signs off both configurations. `bash .ci/run` is what CI runs: it installs the packages, calls `make test` and prints its wall and CPU time.
+`make test` builds the co-simulated controller, takes the controller through the OpenROAD flow and types out its routed netlist, draws the four leaves' layouts, runs the pytest suite and then signs off the five configurations. `bash .ci/run` is what CI runs: it installs the packages, calls `make test` and prints its wall and CPU time.
 
 | Target | What it does |
 |---|---|
@@ -315,11 +345,11 @@ make test
 | `make routed` | the routed controller as SPICE, for the power bench |
 | `make gates` | Yosys's netlist of the controller as SPICE, with no clock tree |
 | `make ramp` | the whole converter once at tt, its eight codes and their errors |
-| `make layout` | draws the array in Magic into build/layout |
+| `make layout` | draws the four leaves in Magic into build/layout |
 | `make weights` | extracts the array and prints each bit's weight and the top-plate parasitic |
-| `make png` | redraws doc/cap_array.png from the layout |
+| `make png` | redraws the layout pictures doc/cap_array.png, comparator.png, comparator_clock.png and bootstrap_switch.png |
 | `make tolerance`, `make tolerance_power` | the converter transients at their own settings against the same decks at reltol = 1e-4 with no step limit |
-| `make offset` | the comparator offset over 30 fixed-seed mismatch samples at tt |
+| `make offset` | the extracted comparator's offset over 30 fixed-seed mismatch samples at tt |
 | `make crossings` | switch, comparator, comparator_noise and settle at the crossings of the specification's ranges |
 | `make duty` | the ramp at ss with the clock at 48% and 52% duty |
 | `make logic` | the controller's self-checking bench and reset test in Icarus |
@@ -345,7 +375,10 @@ make test
 | flow | command flow/bench.py, no corners | route_violations, setup, hold, recovery and removal slack, each also at the slow and fast library, the gated clocks' latency against its bounds, dec_after_act_ns |
 | sine | command firma/sine_bench.py: block runs at the corner, benches/sine.spice, then rtl/firma_model.sv in agreement mode on the same samplings | sine_held_diff_lsb, sine_code_diff_lsb, cmp_margin_ns, cmp_latch_ns, every sample's codes and held difference |
 | array | command firma/array_bench.py, in signoff/cap_array.toml | weight_error_units, each bit's weight and p of the extracted array |
-| comparator_offset | benches/comparator_offset.spice, in studies/comparator_offset.toml | offset_mv, the input at which the decision flips |
+| comparator_offset | benches/comparator_offset.spice | offset_mv and offset_abs_mv, the mean of the inputs at which the decision flips on rising and falling fine ramps, and latch_offset_mv, half their distance |
+| comparator_decision | benches/comparator_decision.spice, in signoff/comparator.toml | decision_ns at +1 mV and -1 mV, the comparator alone on an ideal clock |
+| clock_fire | benches/clock_fire.spice, in signoff/comparator_clock.toml | fire_ns, clock_path_ns and reset_ns, the clock leaf alone into the comparator's clock inverter |
+| switch_ron | benches/switch_ron.spice, in signoff/bootstrap_switch.toml | ron_ohm at vin = 1.2 V, the switch alone |
 | model | command firma/model_bench.py: block runs at the corner, the transistor ramp, then rtl/firma_model.sv with sar_ctrl in Icarus | sndr_db, sfdr_db, enob, snr_db, thd_db, dnl_lsb, inl_lsb, ramp_diff_lsb, every parameter taken (param_*), and the transistor and model codes of the ramp |
 | logic | command firma/logic_bench.py, no corners: benches/logic.sv and benches/reset.sv in Icarus | failures, checked_conversions, unknown_outputs |
 
@@ -360,13 +393,13 @@ The ramp and power decks run with the KLU solver at reltol = 1e-4, a 200 ps step
 | Path | Contents |
 |---|---|
 | spice/ | the five leaf cells and the top, sar_adc.spice; cap_array.spice is typed out by scripts/cap_array.py |
-| layout/ | cap_array.tcl, the array's Magic script |
+| layout/ | the Magic scripts of the four drawn leaves |
 | rtl/ | the controller, its co-simulation wrapper and the real-number model |
 | flow/ | the controller's OpenROAD flow: its script, configuration, constraints and step hooks, and the flow bench with its timing script |
 | benches/ | the ngspice benches, the board network and the Icarus testbenches of the model and the controller |
 | firma/ | measurement code (endpoint fit, code centres, decision margin, noise integration, array weights, tolerance comparison, SNDR and code density), the benches' post scripts and command benches, the model's longer records and the datasheet's plot script |
-| scripts/ | the array generator, the layout picture, the controller's synthesis script and the netlist writer, which types out Yosys's netlist or the flow's routed one |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| scripts/ | the array generator, the layout pictures, the controller's synthesis script and the netlist writer, which types out Yosys's netlist or the flow's routed one |
+| signoff/ | the locked limits, the five configurations and the pending list |
 | studies/ | configurations of the runs outside CI (crossings, duty cycle, comparator offset, sine without the turn-off delay, array wires) |
-| doc/ | the datasheet and its curves, the design review, the failure log and the layout picture |
+| doc/ | the datasheet and its curves, the design review, the failure log and the layout pictures |
 | tests/ | pytest tests of the measurement code, and tests/cases/faults with the planted faults |
