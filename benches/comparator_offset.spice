@@ -12,8 +12,8 @@ comparator offset: inputs at which the decision flips on slow differential ramps
 .param fine_span=4e-3 fine_decisions=40
 .csparam t_start={start}
 .csparam t_period={period}
-.csparam coarse_half_step={coarse_step / 2}
-.csparam tstop={start + 2 * ramp_reach / coarse_step * period + 4n}
+.csparam coarse_reach={ramp_reach}
+.csparam coarse_step_c={coarse_step}
 .csparam tstop_fine={start + fine_decisions * period + 4n}
 .csparam fine_span_c={fine_span}
 .csparam fine_decisions_c={fine_decisions}
@@ -51,6 +51,7 @@ save v(clk) v(outp) v(outn) v(inp) v(inn) v(vdd)
 * each run is a plot of its own, so figures carried between runs are shell variables
 * the flip of each ramp lies between its decision and the one before, so half a step is taken off
 * coarse ramp up
+let tstop = t_start + 2 * coarse_reach / coarse_step_c * t_period + 4e-9
 tran 10p $&tstop 0 50p
 let half_vdd = v(vdd)[0] / 2
 meas tran t_flip when v(outp)=$&half_vdd rise=1
@@ -59,7 +60,7 @@ let t_cycle = t_start + cycle * t_period
 meas tran t_fire when v(clk)=$&half_vdd rise=1 from=$&t_cycle
 let vin_diff = v(inp) - v(inn)
 meas tran vin_fire find vin_diff at=$&t_fire
-let coarse = vin_fire - coarse_half_step
+let coarse = vin_fire - coarse_step_c / 2
 set coarse = $&coarse
 set cycle_coarse = $&cycle
 

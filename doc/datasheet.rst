@@ -181,105 +181,119 @@ Each figure names its source: the transistor-level converter with its four drawn
      -
    * - Input capacitance while sampling, each side
      - (511 + p) units
-     - 4.46
-     - 5.34
-     - 6.36
+     - 4.47
+     - 5.35
+     - 6.37
      - pF
      - extracted
    * - Top-plate parasitic p
      - settle bench
-     - 8.71
-     - 10.37
-     - 12.54
+     - 9.52
+     - 11.34
+     - 13.70
      - units
      - extracted
    * - Code error after the endpoint fit
      - eight code centres, no mismatch
      -
      - 0
-     - 0
+     - 0.86
      - LSB
      - extracted
    * - Gain error, untrimmed
      - against 2.4 V full scale
-     - +1.48
-     - +1.84
-     - +2.26
+     - +1.64
+     - +2.04
+     - +2.60
      - %
      - extracted
    * - Offset, untrimmed
      - five mismatch samples at tt
-     - -3
+     - -4.5
      -
-     - 6
+     - 5.5
      - LSB
      - extracted
    * - Comparator offset, sigma
-     - 30 mismatch samples at tt, revision 0aaf4cf
+     - 30 mismatch samples at tt, `make offset`
      -
-     - 2.95
+     - 1.99
      -
      - LSB
-     - schematic
+     - extracted
+   * - Comparator offset without mismatch, magnitude
+     - mean of rising and falling flips
+     - 0.053
+     - 0.170
+     - 0.306
+     - mV
+     - extracted
+   * - Comparator latch state offset, in favour of a change
+     - half the distance of those flips
+     - 0.190
+     - 0.443
+     - 0.443
+     - mV
+     - extracted
    * - SNDR
      - 4.9 MHz, -1 dBFS
-     - 57.77
-     - 59.50
-     - 59.78
+     - 58.93
+     - 59.97
+     - 60.29
      - dB
      - model
    * - SFDR
      - 4.9 MHz, -1 dBFS
-     - 69.9
-     - 71.0
-     - 71.0
+     - 73.2
+     - 75.5
+     - 76.3
      - dB
      - model
    * - ENOB, referred to full scale
      - 4.9 MHz, -1 dBFS
-     - 9.44
-     - 9.73
-     - 9.78
+     - 9.63
+     - 9.80
+     - 9.86
      - bit
      - model
    * - DNL, largest magnitude
      - code density, slow ramp
      -
+     - 0.29
      - 0.33
-     - 0.43
      - LSB
      - model
    * - INL, largest magnitude, end-point
      - code density, slow ramp
      -
-     - 0.50
-     - 0.55
+     - 0.34
+     - 0.56
      - LSB
      - model
    * - Model against transistors, largest code difference
      - eight code centres
      -
      - 0
-     - 0
+     - 1
      - LSB
      - model and extracted
    * - Model against transistors, largest held difference
      - 4.375 MHz sine, -1 dBFS, 16 samples; tt and ff outside CI
-     - 0.242
-     - 0.242
-     - 0.309
+     - 0.258
+     - 0.258
+     - 0.287
      - LSB
      - model and extracted
    * - Model against transistors on the sine, largest code difference
      - the same sine
-     - 0
+     - 1
      - 1
      - 1
      - LSB
      - model and extracted
    * - MSB settling to 0.5 LSB
      -
-     - 1.60
+     - 1.59
      - 1.84
      - 2.36
      - ns
@@ -288,81 +302,81 @@ Each figure names its source: the transistor-level converter with its four drawn
      - bound of the flow's dec after act
      - 2.07
      - 2.07
-     - 2.59
+     - 2.60
      - ns
      - extracted
    * - vref and vcm error at the comparison instant
      - after the MSB step
      -
-     - 0.141, 0.018
-     - 0.177, 0.018
+     - 0.144, 0.018
+     - 0.178, 0.018
      - mV
      - extracted
    * - Comparator decision time
      - 1 mV input
-     - 0.404
-     - 0.537
-     - 1.046
+     - 0.522
+     - 0.702
+     - 1.384
      - ns
-     - schematic
+     - extracted
    * - Comparator decision time
      - 1 uV input
-     - 0.427
-     - 0.625
-     - 1.519
+     - 0.581
+     - 0.761
+     - 1.715
      - ns
-     - schematic
+     - extracted
    * - Latch regeneration time constant
      - from 100 uV to 1 uV
-     - 22.3
-     - 32.8
-     - 120.6
+     - 66.9
+     - 66.9
+     - 242.8
      - ps
-     - schematic
+     - extracted
    * - Comparator input-referred noise
      - estimate from .noise
-     - 0.186
-     - 0.292
-     - 0.632
+     - 0.147
+     - 0.228
+     - 0.435
      - mV rms
-     - schematic
+     - extracted
    * - Decision to registering edge, less 0.35 ns setup
      - DC ramp
-     - 1.261
-     - 2.033
-     - 2.281
+     - 0.855
+     - 1.828
+     - 2.148
      - ns
      - extracted
    * - Decision to registering edge, less 0.35 ns setup
      - 4.375 MHz sine; tt and ff outside CI
-     - 1.056
-     - 1.998
-     - 2.268
+     - 0.551
+     - 1.798
+     - 1.999
      - ns
      - extracted
    * - Switch on-resistance
      - vin = 1.2 V
-     - 79.4
-     - 79.4
-     - 95.5
+     - 87.7
+     - 87.7
+     - 104.6
      - ohm
-     - schematic
+     - extracted
    * - Switch droop over 80 ns
      -
-     -
-     - 0.0010
-     - 0.0020
+     - 0.0041
+     - 0.0588
+     - 0.0760
      - mV
-     - schematic
+     - extracted
    * - Power from vdd, vref and vcm
      - tt, 10 MS/s
      -
-     - 0.503
+     - 0.543
      -
      - mW
-     - schematic and extracted
+     - extracted
 
-Typ is the tt corner, and min and max are the extremes over tt, ss and ff, so a min or max may fall at either extreme corner. Rows with a condition at tt hold at that corner alone. The comparator's offset sigma comes from `make offset` (30 fixed-seed mismatch samples at tt, revision 0aaf4cf), and the converter's five offset samples from the ramp's mismatch run in the CI run above. The model's DNL and INL come from 20 conversions a code, so each code's width is known to about 0.05 LSB.
+Typ is the tt corner, and min and max are the extremes over tt, ss and ff, so a min or max may fall at either extreme corner. Rows with a condition at tt hold at that corner alone. The comparator's offset sigma comes from `make offset` on the extracted comparator (30 fixed-seed mismatch samples at tt, on the revision after 25ad7ad), and the converter's five offset samples from the ramp's mismatch run in the CI run above. The comparator's offsets without mismatch are the mean of the flips on a rising and a falling fine ramp, and its latch state offset is half their distance, an offset that the SR latch's held state adds in favour of a change of state. The model's DNL and INL come from 20 conversions a code, so each code's width is known to about 0.05 LSB.
 
 Noise figures are estimates from ngspice's .noise at an operating point that stands for the comparator's integration phase, because ngspice has no periodic noise analysis and its devices are silent in transient analysis.
 
@@ -479,7 +493,7 @@ The sampling switch measures 45.6 x 36.4 um (1,660.6 um2), one cell for both sid
 Curves
 ------
 
-The curves are drawn by firma/datasheet_plots.py. Its records were made by firma/model_curves.py on the parameters of the ss model bench run in the clean-clone CI run of revision 6f6653b, and the ramp codes come from that run's three model bench runs. `make curves` does the same on fresh model bench runs. They are from the model in product mode, with unit mismatch, kT/C, the comparator's noise and its offset drawn from fixed seeds.
+The curves are drawn by firma/datasheet_plots.py. Its records were made by firma/model_curves.py on the parameters of the ss model bench run in the clean-clone CI run of revision 6f6653b, on the schematic comparator, clock and switches with their estimated wire loads, and were not made again on the extractions, and the ramp codes come from that run's three model bench runs. `make curves` does the same on fresh model bench runs. They are from the model in product mode, with unit mismatch, kT/C, the comparator's noise and its offset drawn from fixed seeds.
 
 .. image:: spectrum_ss.png
 

@@ -17,14 +17,14 @@ clkin (bond wire) ──► clock buffer ──► sar_ctrl ──► sample, cm
 
 ## Results
 
-The figures below come from one clean-clone `bash .ci/run` of revision 9a73607, whose sign-off runs (`signoff run` of signoff/firma.toml and of the four leaves' configurations) write build/signoff/NAME/spec/table.md and keep each run's log. Each cell gives the schematic figure, from the clean-clone CI run of 143402f, before the extracted one. In the schematic run only the capacitor array was simulated from its extraction, and the comparator, its clock and the sampling switches were the schematics of spice/ with estimated wire loads. In the extracted run all four drawn leaves are simulated from their Magic extractions, capacitance only, and only the driver bank and the kit cells are schematics. The model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the extracted figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
+The figures below come from one clean-clone `bash .ci/run` of revision 25ad7ad, whose sign-off runs (`signoff run` of signoff/firma.toml and of the four leaves' configurations) write build/signoff/NAME/spec/table.md and keep each run's log. Each cell gives the schematic figure, from the clean-clone CI run of 143402f, before the extracted one. In the schematic run only the capacitor array was simulated from its extraction, and the comparator, its clock and the sampling switches were the schematics of spice/ with estimated wire loads. In the extracted run all four drawn leaves are simulated from their Magic extractions, capacitance only, and only the driver bank and the kit cells are schematics. The model rows come from the real-number model on parameters from those netlists at the same corner. doc/datasheet.rst gives the extracted figures as a datasheet. Rows not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | ramp_tt: largest ramp code error after the endpoint fit | at most 1 LSB | 0 / 0 | | | met |
 | ramp_corners: the same at every corner | at most 2 LSB | 0 / 0 | 0 / 0 | 0 / 0.857 | met |
 | cmp_margin: smallest time from a decision to the registering edge, less 0.35 ns setup | at least 0.3 ns | 2.033 / 1.828 | 1.261 / 0.855 | 2.281 / 2.148 | met |
-| cmp_margin_sine: the same on the transistor sine | at least 0.3 ns at ss | 1.998 / {SINE_MARGIN_TT} (outside CI) | 1.056 / 0.551 | 2.268 / {SINE_MARGIN_FF} (outside CI) | met |
+| cmp_margin_sine: the same on the transistor sine | at least 0.3 ns at ss | 1.998 / 1.798 (outside CI) | 1.056 / 0.551 | 2.268 / 1.999 (outside CI) | met |
 | gain error of the ramp against 2.4 V full scale, untrimmed | reported | +1.84% / +2.04% | +1.48% / +1.64% | +2.26% / +2.60% | |
 | offset_mismatch: converter offset, five fixed-seed mismatch samples at tt | reported (stretch) | -2, 6, 2, -2 and -3 LSB, 3 sigma about the mean from -11.1 to +11.5 LSB / 0, -1.5, 0, 5.5 and -4.5 LSB, 3 sigma about the mean from -11.0 to +10.8 LSB | | | |
 | settle_msb: MSB settled to 0.5 LSB | at most 3 ns at ss | 1.84 / 1.84 | 2.36 / 2.36 | 1.60 / 1.59 | met |
@@ -34,7 +34,7 @@ The figures below come from one clean-clone `bash .ci/run` of revision 9a73607, 
 | comparator_delay: decision at 1 mV | at most 1.5 ns | 0.537 / 0.702 | 1.046 / 1.384 | 0.404 / 0.522 | met |
 | comparator fires after clk rises (clkb at vdd/2) | 0.55 to 2.06 ns at ss | 0.936 / 0.969 | 1.203 / 1.277 | 0.815 / 0.812 | |
 | comparator_noise: input-referred noise, an estimate from .noise | at most 0.8 mV | 0.292 / 0.228 | 0.186 / 0.147 | 0.632 / 0.435 | met |
-| comparator_offset_nominal: comparator offset without mismatch, mean of the flips on rising and falling ramps, magnitude | at most 0.5 mV | 0.002 / 0.145 | 0.005 / 0.053 | 0.012 / 0.256 | met |
+| comparator_offset_nominal: comparator offset without mismatch, mean of the flips on rising and falling ramps, magnitude | at most 0.5 mV | 0.027 / 0.170 | 0.005 / 0.053 | 0.013 / 0.306 | met |
 | power: vdd, vref and vcm at 10 MS/s, routed controller | at most 1.2 mW | 0.503 / 0.543 | | | met |
 | switch_ron: Ron at vin = 1.2 V | at most 150 ohm at ss | 79.4 / 87.7 | 79.5 / 92.1 | 95.5 / 104.6 | met |
 | switch_droop: held top plate over 80 ns | at most 0.23 mV at ff | 0.0010 / 0.0588 | 0.0020 / 0.0760 | 0.0020 / 0.0041 | met |
@@ -44,8 +44,8 @@ The figures below come from one clean-clone `bash .ci/run` of revision 9a73607, 
 | sfdr_model: SFDR (model) | at least 66 dB (stretch) | 71.0 / 75.5 | 70.1 / 76.3 | 69.9 / 73.2 | met |
 | dnl_model: largest DNL, extracted unit mismatch (model) | at most 0.5 LSB at ss (stretch) | 0.33 / 0.29 | 0.29 / 0.28 | 0.43 / 0.33 | met |
 | model_agreement: largest code difference on the ramp, model against transistors | at most 1 LSB | 0 / 0 | 0 / 0 | 0 / 1 | met |
-| sine_held_diff: largest held top-plate difference, model against transistors on the sine | at most 0.5 LSB at ss | 0.242 / {SINE_HELD_TT} (outside CI) | 0.255 / 0.279 | 0.309 / {SINE_HELD_FF} (outside CI) | met |
-| sine_code_diff: largest code difference on the sine | at most 1 LSB at ss | 1 / {SINE_CODE_TT} (outside CI) | 0 / 1 | 1 / {SINE_CODE_FF} (outside CI) | met |
+| sine_held_diff: largest held top-plate difference, model against transistors on the sine | at most 0.5 LSB at ss | 0.242 / 0.258 (outside CI) | 0.255 / 0.279 | 0.309 / 0.287 (outside CI) | met |
+| sine_code_diff: largest code difference on the sine | at most 1 LSB at ss | 1 / 1 (outside CI) | 0 / 1 | 1 / 1 (outside CI) | met |
 | logic_bench: failed checks of the controller's self-checking bench | at most 0 | 0 | | | met |
 | logic_checked: conversions checked against the model | at least 1,024 | 1059 | | | met |
 | logic_reset: outputs unknown after reset | at most 0 | 0 | | | met |
@@ -99,7 +99,7 @@ Bit 2 is 0.013 units low because one of its units sits beside the spare. The pla
 
 The extraction carries no wire resistance, so `make wires` (studies/wires.toml, outside CI) runs the settle bench with the array's drawn routes as the kit's metal resistors (res_generic_m1, m2 and m4 at the corner), placed from the geometry of layout/cap_array.tcl by firma/array_routes.py: the met2 bit collectors, the met1 row tracks and the met4 top-plate straps and spines. It runs three decks: the extracted array as it is, each route's whole resistance in series at its pins (lumped), and every route as a chain of pieces that taps each unit where it is drawn, with the extracted parasitics spread along it (ladder). Vias, the top plates' 1.2 um stubs and the route from the drivers to the array's edge, which is not drawn, are left out. Lumped at ss, bit 8's bottom plate sees 20.0 ohm and each top plate 24.9 ohm, and 33.1 and 43.1 ohm at ss and 125 C.
 
-msb_settle_ns on revision 6f6653b (SIGNOFF PASS of studies/wires.toml, interlocked drivers, extracted array):
+msb_settle_ns on revision 6f6653b (SIGNOFF PASS of studies/wires.toml, interlocked drivers, extracted array with the comparator and switches still schematics; not run again on the extracted leaves):
 
 | Corner | extracted | lumped | ladder |
 |---|---|---|---|
@@ -132,7 +132,7 @@ bootstrap_switch is one cell for both sides: its seventeen devices in one row be
 
 ### Crossings and duty cycle
 
-Each block's shortest bench was run once at the crossings of the specification's ranges by `signoff run -j 2 studies/crossings.toml` (`make crossings` without its flow build) on revision 6f6653b. The settle bench holds the extracted array and the interlocked drivers, and its figure is the aligned case.
+Each block's shortest bench was run once at the crossings of the specification's ranges by `signoff run -j 2 studies/crossings.toml` (`make crossings` without its flow build) on revision 6f6653b, before the comparator, its clock and the switch were drawn, and not run again on their extractions. The settle bench holds the extracted array and the interlocked drivers, and its figure is the aligned case, and the other figures are from the schematics with their estimated wire loads.
 
 | Figure | Limit | ss, 125 C | ff, 1.71 V, 125 C | ss, res and cap low | ff, res and cap high |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 
 The first cut of the switch read 231 ohm at ss and 125 C and 161 ohm at ff with 1.71 V and 125 C, and was widened from 8 to 13 um (Design failures, Sampling switch). switch_channel_stress misses at the crossings as at the corners.
 
-The ramp at ss with the clock at 48% and 52% duty ran on revision 6f6653b by `signoff run -j 2 studies/duty.toml` (`make duty` without its builds), at the ramp deck's own tolerances (SIGNOFF PASS, extracted array):
+The ramp at ss with the clock at 48% and 52% duty ran on revision 6f6653b by `signoff run -j 2 studies/duty.toml` (`make duty` without its builds), at the ramp deck's own tolerances (SIGNOFF PASS, extracted array, schematic comparator and switches; not run again on the extracted leaves):
 
 | Duty | max_error_lsb (at most 2) | cmp_margin_ns (at least 0.3) | p (units) | codes |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The ramp at ss with the clock at 48% and 52% duty ran on revision 6f6653b by `si
 
 ### Offset
 
-`make offset` ran the comparator offset bench (a slow differential ramp of 0.5 mV a decision at the array-loaded inputs, the input at which the decision flips) over 30 fixed-seed mismatch samples at tt on revision 0aaf4cf. signoff gives a sigma of 6.78 mV, 2.95 LSB at w = 2.30 mV, with samples from -11.7 to +16.3 mV. The converter's offset over its five samples above has a sigma of 3.8 LSB, which five samples cannot tell from the comparator's 2.95. The array adds no offset at the first decision, which switches no capacitor, and only about 0.2 LSB through the endpoint fit (the MSB transition's sigma with 1.4% a unit). The sampling switches' charge injection differs between the sides by the threshold mismatch of two 13 um devices, a few microvolts. The comparator's own offset is therefore the converter's. The design has no trim, and the offset is reported untrimmed.
+`make offset` ran the comparator offset bench on the extracted comparator and clock (a coarse ramp of 1 mV a decision over 40 mV of either sign at the array-loaded inputs, then fine ramps of 100 uV a decision up and down about the coarse flip, the offset being the mean of the two flips) over 30 fixed-seed mismatch samples at tt on the revision after 25ad7ad, whose offset deck takes its coarse stop time in its control block so that `--at ramp_reach` reaches it, and whose figures are otherwise the same (0.1697 mV at tt without mismatch in both). signoff gives a sigma of 4.58 mV, 1.99 LSB at w = 2.30 mV, with samples from -8.5 to +12.7 mV. On the schematic, revision 0aaf4cf, with the rising ramp alone, it gave 6.78 mV. The array adds no offset at the first decision, which switches no capacitor, and only about 0.2 LSB through the endpoint fit (the MSB transition's sigma with 1.4% a unit). The sampling switches' charge injection differs between the sides by the threshold mismatch of two 13 um devices, a few microvolts. The comparator's own offset is therefore the converter's. The design has no trim, and the offset is reported untrimmed. Without mismatch the extracted comparator's offset is 0.170, 0.053 and 0.306 mV at tt, ss and ff (comparator_offset_nominal).
 
 ### Comparator decisions on small inputs
 
@@ -171,7 +171,7 @@ The comparator bench times decisions at 1 mV, 100 uV, 10 uV and 1 uV of either s
 | tau_regen_ps | 32.8 / 66.9 | 120.6 / 242.8 | 22.3 / 90.1 |
 | latch_offset_uv | 61.4 / 533 | 19.2 / 259 | 489 / 552 |
 
-On the extraction the latch state offset is about 0.5 mV at tt and ff, well above the small inputs, so the small-input times sit near that effective input and tau there is poorly conditioned, as it was at ff on the schematic. The offset bench reads the same effect as half the distance between the flips of its rising and falling ramps: 0.447, 0.220 and 0.372 mV at tt, ss and ff on the extraction, against 0.046, 0.020 and 0.397 mV on the schematic.
+On the extraction the latch state offset is about 0.5 mV at tt and ff, well above the small inputs, so the small-input times sit near that effective input and tau there is poorly conditioned, as it was at ff on the schematic. The offset bench reads the same effect as half the distance between the flips of its rising and falling ramps: 0.443, 0.190 and 0.394 mV at tt, ss and ff on the extraction, against 0.043, 0.039 and 0.394 mV on the schematic.
 
 `make metastability` on revision 6f6653b, on the schematic leaves and not repeated on the extractions, runs the comparator, comparator_noise and settle benches at ss and then firma/metastability.py. At 48% duty a decision has 2.088 ns from the comparator's clock to its latch output before it misses the falling edge that registers it (the high half and the clock buffer's own stretch, less the clock path, the cmp buffer and the 0.35 ns setup). With t = t0 + tau ln(1 V / u) fitted within 0.045 ps, the decisions that miss it lie within an input window of +-0.181 uV about the latch's offset. For an input at the 511/512 transition, with the comparator's 0.186 mV of noise and 2.309 mV a code, 7.7e-4 conversions in every one miss the edge at their first decision, about 7,700 a second at 10 MS/s, and the later decisions, whose residues are then one code or more (over 12 sigma of the noise), add nothing measurable. Such a decision costs one code, because the array and the code both take the decision from the same dec register, and an input within 0.2 uV of the transition reads 511 or 512 with nearly equal chance from noise alone.
 
@@ -201,7 +201,7 @@ The switch bench measures the turn-off delay on a copy of the converter's own sa
 
 Unit mismatch is 2.8% over the square root of the extracted unit's area in um2, 1.4% for the 2 x 2 um unit (Design review, finding 14), drawn for each bit as the sum of its units. The sine is 4,096 samples of 2,007 cycles at -1 dBFS of the nominal 2.4 V full scale, and DNL and INL come from code density on a slow ramp of 20,480 conversions over 103% of the full scale, with INL against the line through the end transitions. SNDR, SFDR and ENOB follow IEEE Std 1241 with no window, and ENOB is referred to the full scale. The settle deck's 20 ps step gives the same step ratio to five digits as its own 5 ps run (Design failures, Real-number model).
 
-The figures below come from the model bench, each cell the schematic leaves' figure from the CI run of 143402f before the extracted leaves' one from the CI run of 9a73607.
+The figures below come from the model bench, each cell the schematic leaves' figure from the CI run of 143402f before the extracted leaves' one from the CI run of 25ad7ad.
 
 | Figure (model) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -214,25 +214,25 @@ The figures below come from the model bench, each cell the schematic leaves' fig
 | p from the settle deck (units) | | 10.37 / 11.34 | 8.71 / 9.52 | 12.54 / 13.70 |
 | Ron at 0 V and 1.2 V (ohm) | | 65.7, 79.4 / 67.3, 87.7 | 62.2, 79.5 / 64.1, 92.1 | 81.0, 95.5 / 81.9, 104.6 |
 | turn-off delay at 0 V and 1.2 V (ns) | | 0.182, 0.053 / 0.188, 0.093 | 0.172, 0.013 / 0.205, 0.083 | 0.164, 0.039 / 0.161, 0.072 |
-| comparator offset, nominal and drawn less nominal (mV) | | -0.21, 8.00 / 0.14, 5.03 | -0.20, 7.00 / 0.05, 4.30 | -0.22, 7.50 / 0.26, 2.85 |
+| comparator offset, nominal and drawn less nominal (mV) | | -0.21, 8.00 / 0.17, 5.00 | -0.20, 7.00 / 0.05, 4.30 | -0.22, 7.50 / 0.31, 2.80 |
 | comparator noise (mV rms, estimate) | | 0.29 / 0.23 | 0.19 / 0.15 | 0.63 / 0.44 |
 
 SNDR is lowest at ff, where the comparator's noise is largest. On the extracted leaves the agreement mode converts the transistor ramp's eight inputs to the same codes at tt and ss; at ff the lowest input reads 65 on transistors and 66 in the model, which leaves out the comparator's latch state offset (signoff/pending). SFDR rose from about 70 dB to 73 to 76 dB on the extracted switch, whose turn-off delay spreads less over the input range (0.122 ns from 0 to 1.2 V at ss, against 0.159 ns on the schematic). The comparator offsets are now the mean of the flips on rising and falling ramps, so the nominal offset no longer carries the latch state offset, and the drawn offset comes from the same seed on a different search, so the two columns are not comparable draw for draw.
 
-`make curves` runs longer records of the model outside CI. On the schematic leaves, on the parameters of the ss model bench run in the CI run of 6f6653b (`python3 -m firma.model_curves`), a 16,384-sample sine reads 59.78 dB of SNDR and 70.3 dB of SFDR. SNDR falls from 60.14 dB at 27 kHz to 59.78 dB at 4.9 MHz and SFDR from about 77 dB to 70.1 dB, as the turn-off delay's change with vin matters more on a faster input. A ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.47 to 60.06 dB, SFDR from 66.32 to 71.98 dB and DNL from 0.236 to 0.485 LSB. doc/datasheet.rst shows these curves.
+`make curves` runs longer records of the model outside CI. On the schematic leaves, on the parameters of the ss model bench run in the CI run of 6f6653b (`python3 -m firma.model_curves`), a 16,384-sample sine reads 59.78 dB of SNDR and 70.3 dB of SFDR. SNDR falls from 60.14 dB at 27 kHz to 59.78 dB at 4.9 MHz and SFDR from about 77 dB to 70.1 dB, as the turn-off delay's change with vin matters more on a faster input. A ramp of 64 conversions a code gives 0.195 LSB of DNL and 0.314 LSB of INL, and 20 seeds of the model's own draws give SNDR from 58.47 to 60.06 dB, SFDR from 66.32 to 71.98 dB and DNL from 0.236 to 0.485 LSB. doc/datasheet.rst shows these curves, which were not drawn again on the extracted leaves.
 
 ### Sine on transistors
 
 The sine bench (firma/sine_bench.py, with benches/sine.spice) runs the converter on transistors, with the extracted array and the co-simulated controller, on a coherent sine at -1 dBFS of 7 cycles in 16 conversions (4.375 MHz), whose samples fall at 16 evenly spread phases. It finds the first conversion from the first rise of sample and each sampling instant from a fall of sample, so it does not depend on when reset is released, and it fails on an unknown cmp or on phases that are not evenly spread. It then runs the model in agreement mode on the parameters of block runs at the same corner and on the transistors' own pin voltages and slopes at each sampling, and compares sample by sample the held top-plate difference, read at the next rising edge, with the model's held value, and the codes.
 
-| Figure (extracted array) | Limit | tt | ss | ff |
+| Figure (extracted leaves) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| sine_held_diff_lsb: largest held difference, model against transistors | at most 0.5 LSB at ss | 0.242 | 0.255 | 0.309 |
-| sine_code_diff_lsb: largest code difference | at most 1 LSB at ss | 1 | 0 | 1 |
-| cmp_margin_ns on the sine | at least 0.3 ns at ss | 1.998 | 1.056 | 2.268 |
-| transient, CPU-minutes of analysis | | 7.1 | 6.9 | 6.4 |
+| sine_held_diff_lsb: largest held difference, model against transistors | at most 0.5 LSB at ss | 0.258 | 0.279 | 0.287 |
+| sine_code_diff_lsb: largest code difference | at most 1 LSB at ss | 1 | 1 | 1 |
+| cmp_margin_ns on the sine | at least 0.3 ns at ss | 1.798 | 0.551 | 1.999 |
+| transient, CPU-minutes of analysis | | 8.0 | 8.0 | 7.3 |
 
-ss is from the CI run of 6f6653b, and tt and ff from `make sine_corners` on the same revision, run side by side with two other simulations. The remaining difference grows roughly with the input and changes sign with it, which points at the switch's input-dependent charge injection, a term the model leaves out. `make sine_no_delay` (studies/sine_no_delay.toml) runs the same bench with the model's turn-off delay set to zero, and on 6f6653b it read a held difference of 0.913 LSB at ss, over the row's 0.5 LSB, while its codes still agreed within 1 LSB, so the code row alone would not have seen the missing delay.
+ss is from the CI run of 25ad7ad, and tt and ff from `make sine_corners` on the same revision, run side by side. On the schematic leaves (CI run of 143402f and `make sine_corners` on 6f6653b) the held difference read 0.242, 0.255 and 0.309 LSB and cmp_margin 1.998, 1.056 and 2.268 ns at tt, ss and ff. On the schematic leaves the remaining difference grew roughly with the input and changed sign with it, which points at the switch's input-dependent charge injection, a term the model leaves out. `make sine_no_delay` (studies/sine_no_delay.toml) runs the same bench with the model's turn-off delay set to zero, and on 6f6653b, on the schematic leaves, it read a held difference of 0.913 LSB at ss, over the row's 0.5 LSB, while its codes still agreed within 1 LSB, so the code row alone would not have seen the missing delay. It was not run again on the extractions.
 
 ### Controller bench
 
@@ -248,35 +248,34 @@ The figures come from the logic bench in the CI run of 6f6653b, on the RTL, and 
 
 ### Planted faults
 
-Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it. The figures are from the CI run of {REV}, and the reset fault's removal slack from `make flow` and the flow bench on a patched copy of 6f6653b.
+Each fault is a patch in tests/cases/faults that sign-off applies to a copy of the project, and each must fail the check named beside it. The figures are from the CI run of 25ad7ad, and the reset fault's removal slack from `make flow` and the flow bench on a patched copy of 6f6653b.
 
 | Patch | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
 | cap_array_bit3_unit_on_bit2.patch | one unit of bit 3 strapped to bit 2's track | LVS of the array (signoff/cap_array.toml) | LVS mismatch |
 | comparator_clock_d3_strapped_to_vss.patch | the rail strap of the third stage's slow device drawn on its drain, which shorts d3 to vss | LVS of the clock leaf (signoff/comparator_clock.toml) | LVS mismatch |
 | comparator_tail_tenth.patch | the comparator's tail drawn with fingers of 0.42 um instead of 4 um, 2.52 um in all against 24 um, in the layout and the schematic alike | comparator_delay | no decision within the evaluation half at ss |
-| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd, in the layout and the schematic alike | sndr_model at ss (signoff/firma.toml), and the ron row of signoff/bootstrap_switch.toml | {SNDR_FAULT} dB at ss, against at least 55 |
-| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | {D0_FAULT} failed checks |
-| sar_ctrl_raw_reset.patch | the falling-edge registers reset from the raw rst_n pin instead of the synchroniser | flow_recovery_slack, after `make flow` on the patched copy | {RESET_FAULT} ns, against at least 0 (removal -1.261 ns) |
+| switch_not_boosted.patch | the boost capacitor's bottom plate held at vss instead of lifted to the input, so the switch's gate stays near vdd, in the layout and the schematic alike | sndr_model at ss (signoff/firma.toml), and the ron row of signoff/bootstrap_switch.toml | 42.25 dB at ss, against at least 55 |
+| sar_ctrl_d0_late.patch | D0 taken from a copy of cmp registered one cycle late | logic_bench | 529 failed checks |
+| sar_ctrl_raw_reset.patch | the falling-edge registers reset from the raw rst_n pin instead of the synchroniser | flow_recovery_slack, after `make flow` on the patched copy | -3.945 ns, against at least 0 (removal -1.261 ns) |
 
 Halving the comparator's tail, the first slip tried on the schematic, moved the decision at ss from 1.046 to only 1.109 ns, which the row does not catch, so the planted slip is a tenth of the tail. Since the converter's benches simulate the extractions, the comparator and switch faults patch the layout script with the schematic, as a slip made in both would be, and LVS still passes on them. The kit's narrowest pfet is 0.42 um, so the tenth is drawn at that width. The switch fault is aimed at the model's SNDR as the specification asks: its bench reruns the switch, settle, comparator and ramp decks on the faulty switch, and the model takes the switch's on-resistance from them.
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision 6f6653b took 2,159 s (36 minutes) of wall time on 8 cores and 102.6 CPU-minutes, against 120 for the whole run, with one simulation of the wires study beside it for most of the run. Sign-off runs at most four simulations side by side (`make signoff`).
+The clean-clone `bash .ci/run` of revision 25ad7ad took 3,626 s (60 minutes) of wall time on 8 cores and 105.8 CPU-minutes, against 120 for the whole run, with the sine bench at tt and ff (`make sine_corners`) running beside it for its last 20 minutes. Sign-off runs at most two simulations side by side (`make signoff`), because each simulation's CPU time grows with the others beside it: the CI run of 9a73607, with four side by side, took 130.8 CPU-minutes (Design failures, Leaf layouts).
 
 | Run | Count | CPU-minutes each, analysis |
 |---|---|---|
-| ramp | 3 corners and 5 mismatch samples | 3.9 to 4.6 |
-| model bench: its ramp, then the settle deck's aligned case | 3 corners | 3.9 to 4.0, then 0.3 to 0.4 |
-| sine: the transistor sine, then the settle deck's aligned case | ss | 6.9, then 0.3 |
-| power, routed controller | 1 | 7.4 |
-| settle, three cases | 3 corners | 3.3 to 3.4 |
-| switch | 3 corners, and once in each model and sine run | about 1.3 (wall time) |
-| comparator | 3 corners | 0.5 to 0.6 |
-| planted faults (the model bench at ss, the comparator at three corners, the logic bench, the flow and its bench on the reset fault) | 4 | 412 s of wall time for the four |
+| ramp | 3 corners and 5 mismatch samples | 4.1 to 4.7 |
+| model bench: its ramp, then the settle deck's aligned case | 3 corners | 3.9 to 4.2, then 0.4 |
+| sine: the transistor sine, then the settle deck's aligned case | ss | 8.0, then 0.5 |
+| power, routed controller | 1 | 7.7 |
+| settle, three cases | 3 corners | 1.0 to 1.2 |
+| comparator | 3 corners | 0.7 to 0.8 |
+| planted faults (the model bench at ss, the comparator at three corners, the logic bench, the flow and its bench on the reset fault) | 4 | 460 s of wall time for the four |
 
-The power bench is over the budget of 6 CPU-minutes that each converter transient is given, and is listed in signoff/pending. Its routed controller now has 39 registers and 19 clock gates where the one before had 64 registers, and its analysis took 7.4 CPU-minutes where that one took 9.8 in the CI run of bbcaa2f. Every transient runs with ngspice's device bypass, and the ramp and power decks at the tolerances that `make tolerance` and `make tolerance_power` compare with the reference (Design failures, Whole converter). `make tolerance_power` held on the flow's earlier netlist of 36 registers. On the netlist of 64 registers its reference run stopped at the bench's 50-minute limit, and it was not run on the present one, so that comparison was not made. The flow takes about 1.4 CPU-minutes and the flow bench about 2 s.
+The power bench is over the budget of 6 CPU-minutes that each converter transient is given, and is listed in signoff/pending. Every transient runs with ngspice's device bypass, and the ramp and power decks at the tolerances that `make tolerance` and `make tolerance_power` compare with the reference (Design failures, Whole converter). Neither comparison was run again on the extracted leaves. The flow takes about 1.4 CPU-minutes and the flow bench about 2 s.
 
 ## Controller flow
 
