@@ -1,7 +1,7 @@
 FIRMA settle: MSB transition of the array through the driver bank and the board references
 
 .param vdd=1.8 vref=1.2 vcm=0.6 ctrl_delay=0.8n
-* 20 ps puts every settling time within 10 ps of a 5 ps run, at a third of the time
+* 20 ps puts every settling time within 10 ps of a 5 ps run, in about a quarter of the time
 .param max_step=20p
 .csparam max_step={max_step}
 .option scale=1u

@@ -26,9 +26,6 @@ DENSITY_SPAN = 1.03
 
 # the kit's matching of the MIM capacitor, 2.8% over the square root of the area in um2
 UNIT_MATCHING = 0.028
-# the settle deck at a 20 ps step: its step ratio and references as at 5 ps, in a third of the time;
-# the model takes them from the aligned case alone
-SETTLE_STEP = "20p"
 # the drawn offset's coarse search reaches about three sigma of the mismatch
 OFFSET_DRAWN_REACH = 20e-3
 
@@ -141,7 +138,7 @@ def block_runs(folder, header, netlist, corner, names=BLOCK_RUNS):
     """The named block runs of the corner, every one unless told."""
     def settle():
         log = run_ngspice(folder / "settle", deck_text("benches/settle.spice", header, netlist, corner,
-                                                       after=[f".param max_step={SETTLE_STEP}", ".param skew_cases=0"]))
+                                                       after=[".param skew_cases=0"]))
         return printed(log, ("step_ratio", "residue_ratio", "vref_shift_mv", "vcm_shift_mv"), "settle")
 
     def switch():
