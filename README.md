@@ -110,7 +110,7 @@ The MSB step first overshoots by about 10 mV at 1.2 ns, and its settling time is
 
 ### Leaf layouts
 
-The comparator, its clock and the sampling switch are drawn like the array, each by a short Magic script in layout/ that places the kit's device generators and paints the wiring, and each is signed off alone in a configuration of its own: DRC in KLayout and Magic, LVS against its schematic in spice/, capacitance extraction and one row on a bench of the leaf alone. Their schematics have lost their estimated wire loads, and every converter bench simulates the four extractions together. The two routes between leaves that no drawn cell holds yet, cmp from the decision buffer beside the comparator to the controller (10 fF) and cmp_clk from the clock leaf to the comparator (3 fF), are estimated in spice/sar_adc.spice and in the comparator benches.
+The comparator, its clock and the sampling switch are drawn like the array, each by a short Magic script in layout/ that places the kit's device generators and paints the wiring, and each is signed off alone in a configuration of its own: DRC in KLayout and Magic, LVS against its schematic in spice/, capacitance extraction and one row on a bench of the leaf alone. Their schematics have lost their estimated wire loads, and every converter bench simulates the four extractions together. The two routes between leaves that no drawn cell holds yet, cmp from the decision buffer beside the comparator to the controller (10 fF) and cmp_clk from the clock leaf to the comparator (3 fF), are estimated in spice/sar_adc.spice and in the comparator benches. The table's figures come from the leaves' sign-off runs in the CI run of 25ad7ad, and the wiring capacitance of single nets below from `signoff extract` of the same layouts.
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF) | Row, bench of the leaf alone | Limit | ss, extracted |
 |---|---|---|---|---|---|---|
