@@ -104,6 +104,8 @@ Operating conditions
      -
      - MS/s
 
+vdd must be applied before vref and vcm and removed after them, because with vdd at 0 the driver bank's switches conduct from vref into the vdd rail.
+
 The macro is characterised at three corners: tt (typical devices, 1.80 V, 27 C), ss (slow devices, high resistance and capacitance, 1.71 V, -40 C) and ff (fast devices, low resistance and capacitance, 1.89 V, 125 C). The benches feed vref and vcm through 1.5 nH and 0.15 ohm of bond wire and 1 pF of pad from 1 uF and 100 nF board capacitors, the clock through the same bond wire from a 50 ohm generator with 200 ps edges, and each input side from 50 ohm.
 
 Transfer function
@@ -140,7 +142,7 @@ Rk is the rising clock edge at k T and Fk the falling edge half a period later (
      - F12 to R13
      - The code is registered on data, valid is strobed and the bottom plates return to vcm.
 
-A code is available 13 clock periods after its sampling instant (F2), and a new conversion starts every 13 periods.
+A code is registered on data and valid is strobed at F12, 10 clock periods after its sampling instant (F2), and a new conversion starts every 13 periods.
 
 Characteristics
 ---------------
@@ -175,7 +177,7 @@ Each figure names its source: the transistor-level converter with its four drawn
    * - Latency, sampling instant to code
      -
      -
-     - 13
+     - 10
      -
      - clock periods
      -

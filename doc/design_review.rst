@@ -201,7 +201,7 @@ Every part of the specification was built when the project was reviewed again. T
 Review of the drawn leaves
 --------------------------
 
-The comparator, its clock and the sampling switch were drawn, and each extraction was read net by net against the wire loads that its schematic had estimated before the converter's benches were run on the four extractions at tt, ss and ff. Findings 31 to 33 come from those runs.
+The comparator, its clock and the sampling switch were drawn, and each extraction was read net by net against the wire loads that its schematic had estimated before the converter's benches were run on the four extractions at tt, ss and ff. Findings 31 to 33 come from those runs, 34 from a reading of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,8 @@ The comparator, its clock and the sampling switch were drawn, and each extractio
      - low
      - The model bench and the sine bench take Ron and the turn-off delay from the switch bench on the extraction at each corner, and the sine bench compares the held values sample by sample.
      - switch_ron; sine_held_diff; sndr_model and sfdr_model.
+   * - 34
+     - The datasheet gave 13 periods of latency; valid comes at F12, 10 after F2. It gave no supply order; with vdd at 0 the vref switches conduct into vdd.
+     - medium
+     - Latency 10; vdd first on, last off.
+     - No test.
