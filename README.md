@@ -263,7 +263,7 @@ Halving the comparator's tail, the first slip tried on the schematic, moved the 
 
 ### CPU time
 
-The clean-clone `bash .ci/run` of revision 25ad7ad took 3,626 s (60 minutes) of wall time on 8 cores and 105.8 CPU-minutes, against 120 for the whole run, with the sine bench at tt and ff (`make sine_corners`) running beside it for its last 20 minutes. Sign-off runs at most two simulations side by side (`make signoff`), because each simulation's CPU time grows with the others beside it: the CI run of 9a73607, with four side by side, took 130.8 CPU-minutes (Design failures, Leaf layouts).
+The clean-clone `bash .ci/run` of revision 25ad7ad took 3,626 s (60 minutes) of wall time on 8 cores and 105.8 CPU-minutes, against 120 for the whole run, with the sine bench at tt and ff (`make sine_corners`) running beside it for its last 20 minutes. Sign-off runs at most two simulations side by side (`make signoff`), because each simulation's CPU time grows with the others beside it: the CI run of 9a73607, with four side by side, took 130.8 CPU-minutes (Design failures, Leaf layouts). The clean-clone run of 4663032, whose decks are those of 25ad7ad but for the offset deck's control block, took 4,371 s and 128.8 CPU-minutes, over the 120: its converter transients took 10 to 40% more CPU time in analysis (the ramp 5.0 to 6.7 CPU-minutes, the power bench 9.0), the settle deck 0 to 10% more, and the settle deck at tt run alone after it 75 s against its 60 s, which points at the machine and not at the decks.
 
 | Run | Count | CPU-minutes each, analysis |
 |---|---|---|
